@@ -1,0 +1,17 @@
+* Filter AC response at the nominal trim code
+.include spice/integrator.spice
+.include spice/biquad.spice
+.include benches/fixture.spice
+
+* Input through 1 kOhm a side
+vinp srcp vcm_src dc 0 ac 0.5
+vinn srcn vcm_src dc 0 ac -0.5
+rinp srcp inp 1k
+rinn srcn inn 1k
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+
+.ac dec 100 10k 100meg
+.meas ac gain_db find vdb(outp,outn) at=100k
+.meas ac f3db when vdb(outp,outn)='gain_db-3' fall=1
+.meas ac f3db_mhz param='f3db/1e6'
+.end

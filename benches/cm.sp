@@ -1,0 +1,15 @@
+* Output common mode after power-up
+.include spice/integrator.spice
+.include spice/biquad.spice
+.include benches/fixture.spice
+.param vstart=0 ramp=10u
+
+* Inputs held at vcm through 1 kOhm a side
+rinp vcm_src inp 1k
+rinn vcm_src inn 1k
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+
+.tran 20n 40u
+.meas tran cm avg par('(v(outp)+v(outn))/2') from=35u to=40u
+.meas tran error_mv param='abs(cm-vcm)*1000'
+.end

@@ -1,0 +1,29 @@
+* Two-tone rejection in transient at the nominal trim code
+.include spice/integrator.spice
+.include spice/biquad.spice
+.include benches/fixture.spice
+
+* Tones of 100 mVpp differential at 1 MHz and 40 MHz, through 1 kOhm a side
+vinp srcp vcm_src dc 0 sin(0 25m 1meg) 
+vinp40 srcp40 srcp dc 0 sin(0 25m 40meg)
+vinn srcn vcm_src dc 0 sin(0 -25m 1meg)
+vinn40 srcn40 srcn dc 0 sin(0 -25m 40meg)
+rinp srcp40 inp 1k
+rinn srcn40 inn 1k
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+
+* Both tones are harmonics of 1 MHz, so one fourier of the last period reads each.
+.tran 0.5n 4u 0 0.5n
+.control
+set fourgridsize=4000
+set nfreqs=41
+run
+let vout = v(outp) - v(outn)
+fourier 1meg vout
+let spectrum = fourier11
+let tone1 = spectrum[1][1]
+let tone40 = spectrum[1][40]
+let rejection_db = 20*log10(tone1/tone40)
+print rejection_db
+.endc
+.end

@@ -1,0 +1,19 @@
+* Output noise integrated from 1 kHz to 10 MHz
+.include spice/integrator.spice
+.include spice/biquad.spice
+.include benches/fixture.spice
+
+* Input source with 1 kOhm a side
+vinp srcp vcm_src dc 0 ac 1
+rinp srcp inp 1k
+rinn vcm_src inn 1k
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+
+.noise v(outp,outn) vinp dec 20 1k 10meg
+.control
+run
+setplot noise2
+let noise_uv = 1e6*onoise_total
+print noise_uv
+.endc
+.end

@@ -1,0 +1,16 @@
+* Supply power after start-up
+.include spice/integrator.spice
+.include spice/biquad.spice
+.include benches/fixture.spice
+.param vstart=0 ramp=10u
+
+* Inputs held at vcm through 1 kOhm a side
+rinp vcm_src inp 1k
+rinn vcm_src inn 1k
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+
+* The next stage has a supply of its own, so only vsup is counted.
+.tran 20n 40u
+.meas tran supply_ua avg par('-i(vsup)*1e6') from=35u to=40u
+.meas tran power_mw param='supply_ua*vdd/1000'
+.end

@@ -1,0 +1,23 @@
+* Biquad lowpass
+
+* Filter with its common-mode loops open at cmc1 and cmc2
+.subckt biquad_open inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
++ cmc1_out cmc1_in cmc2_out cmc2_in
+xbias vbn vbp vdd vss bias
+
+* Integrator 1 sums the input and the crossed output into V1
+xint1 inp inn outn outp v1p v1n vcm vbn vbp cmc1_out cmc1_in t0 t1 t2 t3 t4 vdd vss integrator
+
+* Integrator 2 takes V1, damped by its own crossed output
+xint2 v1p v1n outn outp outp outn vcm vbn vbp cmc2_out cmc2_in t0 t1 t2 t3 t4 vdd vss integrator
+
+* Second bank and fixed Q capacitor make C1 twice C2
+xtrim1 v1p v1n t0 t1 t2 t3 t4 vdd vss trim_bank
+xcq1p v1p vss cap_cmim w=25.0u l=25.0u   ; tops up V1, which drives one input pair where V2 drives three
+xcq1n v1n vss cap_cmim w=25.0u l=25.0u
+.ends
+
+* Filter as the chip sees it
+.subckt biquad inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
+xcore inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss cmc1 cmc1 cmc2 cmc2 biquad_open
+.ends
