@@ -11,7 +11,13 @@ rinn srcn inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 
 .ac dec 100 10k 100meg
-.meas ac gain_db find vdb(outp,outn) at=100k
-.meas ac f3db when vdb(outp,outn)='gain_db-3' fall=1
-.meas ac f3db_mhz param='f3db/1e6'
+.control
+run
+let response = db(v(outp) - v(outn))
+meas ac gain_db find response at=100k
+let corner_db = gain_db - 3
+meas ac f3db when response=$&corner_db fall=1
+let f3db_mhz = f3db/1e6
+print f3db_mhz
+.endc
 .end

@@ -38,7 +38,7 @@ foreach suite [lsort [glob -directory $here *.test]] {
         incr failed $skip
     }
     incr passed $pass
-    foreach name [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+    foreach name [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
         if {[string match "====*" $name]} continue
         if {$name in $misses} {
             lappend listed $name

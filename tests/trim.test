@@ -1,0 +1,346 @@
+# Trim search tests
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root trim trim.tcl]
+
+set scratch [file join $root build test trim]
+file mkdir $scratch
+
+# Fake bank and die
+
+# A die whose corner follows the design values exactly, scaled so that
+# the given code lands on 10 MHz
+proc die_for_code {best code} {
+    return [expr {$trim::targetHz * [trim::capacitance $best] / [trim::capacitance $code]}]
+}
+
+# A die whose node carries other parasitics than the design assumes
+proc die_with_node {node scale code} {
+    set capacitance [expr {$trim::capFixed + $node + $code * $trim::capUnit}]
+    return [expr {$scale / $capacitance}]
+}
+
+proc doubled_die {best code} {
+    return [expr {2.0 * [die_for_code $best $code]}]
+}
+
+# Corner rising with code, as if the bits were inverted
+proc swapped_die {best code} {
+    return [expr {$trim::targetHz * [trim::capacitance $code] / [trim::capacitance $best]}]
+}
+
+proc best_code {measure} {
+    set best 0
+    set bestError Inf
+    for {set code 0} {$code <= $trim::codeMax} {incr code} {
+        set error [expr {abs([{*}$measure $code] / $trim::targetHz - 1)}]
+        if {$error < $bestError} {
+            set best $code
+            set bestError $error
+        }
+    }
+    return $best
+}
+
+# Responses on the sweep grid
+proc sweep_grid {} {
+    set points [expr {int(round(log10($trim::sweepStop / $trim::sweepStart) * $trim::pointsPerDecade)) + 1}]
+    set frequencies {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend frequencies [expr {$trim::sweepStart * 10 ** (double($i) / $trim::pointsPerDecade)}]
+    }
+    return $frequencies
+}
+
+proc pole_response {cornerHz offsetDb} {
+    set gains {}
+    foreach hz [sweep_grid] {
+        lappend gains [expr {$offsetDb - 10 * log10(1 + ($hz / $cornerHz) ** 2)}]
+    }
+    return [dict create frequencies [sweep_grid] gains $gains]
+}
+
+proc butterworth_response {cornerHz} {
+    set gains {}
+    foreach hz [sweep_grid] {
+        lappend gains [expr {-10 * log10(1 + ($hz / $cornerHz) ** 4)}]
+    }
+    return [dict create frequencies [sweep_grid] gains $gains]
+}
+
+proc relative {a b} {
+    return [expr {abs($a / $b - 1)}]
+}
+
+# Corner and gain
+
+test corner-pole "a pole at 10 MHz reads 10 MHz" -body {
+    expr {[relative [trim::find_corner [pole_response 10e6 0]] 10e6] < 3e-4}
+} -result 1
+
+test corner-pole-low "a pole at 7 MHz reads 7 MHz" -body {
+    expr {[relative [trim::find_corner [pole_response 7e6 0]] 7e6] < 3e-4}
+} -result 1
+
+test corner-relative "the corner is referred to the first point's gain" -body {
+    expr {[relative [trim::find_corner [pole_response 10e6 6.0]] 10e6] < 3e-4}
+} -result 1
+
+test corner-butterworth "a Butterworth corner at 12 MHz reads 12 MHz" -body {
+    expr {[relative [trim::find_corner [butterworth_response 12e6]] 12e6] < 3e-4}
+} -result 1
+
+test corner-rising "a rising response has no corner" -body {
+    set response [pole_response 10e6 0]
+    dict set response gains [lmap gain [dict get $response gains] {expr {-$gain}}]
+    trim::find_corner $response
+} -returnCodes error -match glob -result "*never falls 3 dB*"
+
+test gain-butterworth "Butterworth gain at half the corner is -0.263 dB" -body {
+    set gain [trim::find_gain [butterworth_response 10e6] 5e6]
+    expr {abs($gain + 10 * log10(1.0625)) < 2e-3}
+} -result 1
+
+# Code from the design values
+
+test estimate-known "a corner that needs code 17 gives 17" -body {
+    trim::estimate_code [die_for_code 17 12] 12
+} -result 17
+
+test estimate-doubled "twice that corner gives another code" -body {
+    expr {[trim::estimate_code [doubled_die 17 12] 12] != 17}
+} -result 1
+
+test estimate-invalid "a negative corner fails" -body {
+    trim::estimate_code -1e6 12
+} -returnCodes error -match glob -result "*not a positive frequency*"
+
+# Search
+
+test search-known "a die whose best code is 17 trims to 17" -body {
+    set result [trim::search_code {die_for_code 17}]
+    list [dict get $result code] [dict get $result saturated] [expr {abs([dict get $result error]) < 1e-12}]
+} -result {17 0 1}
+
+test search-doubled "a measurement off by a factor of 2 gives another code" -body {
+    set result [trim::search_code {doubled_die 17}]
+    expr {[dict get $result code] != 17}
+} -result 1
+
+test search-swapped "a measurement with its sign swapped gives another code" -body {
+    set result [trim::search_code {swapped_die 17}]
+    expr {[dict get $result code] != 17}
+} -result 1
+
+test search-steps-up "a die that the estimate leaves low steps up" -body {
+    set measure [list die_with_node 0.3e-12 [expr {$trim::targetHz * 1.9e-12}]]
+    set result [trim::search_code $measure]
+    list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] > [dict get $result wanted]}]
+} -result {1 1}
+
+test search-steps-down "a die that the estimate leaves high steps down twice" -body {
+    set measure [list die_with_node 0.3e-12 [expr {$trim::targetHz * 2.4e-12}]]
+    set result [trim::search_code $measure]
+    list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] < [dict get $result wanted] - 1}]
+} -result {1 1}
+
+test clamp-high "a die that asks for code 35 gives 31, saturated" -body {
+    set result [trim::search_code {die_for_code 35}]
+    list [dict get $result wanted] [dict get $result code] [dict get $result saturated]
+} -result {35 31 1}
+
+test clamp-low "a die that asks for code -2 gives 0, saturated" -body {
+    set result [trim::search_code {die_for_code -2}]
+    list [dict get $result wanted] [dict get $result code] [dict get $result saturated]
+} -result {-2 0 1}
+
+test rail-high "a die that needs exactly code 31 is not saturated" -body {
+    set result [trim::search_code {die_for_code 31}]
+    list [dict get $result code] [dict get $result saturated]
+} -result {31 0}
+
+test rail-low "a die that needs exactly code 0 is not saturated" -body {
+    set result [trim::search_code {die_for_code 0}]
+    list [dict get $result code] [dict get $result saturated]
+} -result {0 0}
+
+test search-garbled "a measurement that returns no number fails" -body {
+    trim::search_code {apply {{code} {return "n/a"}}}
+} -returnCodes error -match glob -result "*code 12 returned 'n/a'*"
+
+# ngspice output
+
+test read-missing "a missing AC table fails" -body {
+    trim::read_response [file join $scratch absent.txt]
+} -returnCodes error -match glob -result "*wrote no AC data*"
+
+test read-garbled "a garbled AC table fails at its line" -body {
+    trim::read_response [file join $cases trim_garbled_ac.txt]
+} -returnCodes error -match glob -result "*line 4: cannot read*"
+
+test read-short "a cut-off AC table fails" -body {
+    trim::read_response [file join $cases trim_short_ac.txt]
+} -returnCodes error -match glob -result "*holds 2 points, expected 151*"
+
+proc with_fake {mode script} {
+    set saved $trim::ngspice
+    set trim::ngspice [list [info nameofexecutable] [file join $::cases trim_fake_ngspice.tcl] $mode]
+    try {
+        uplevel 1 $script
+    } finally {
+        set trim::ngspice $saved
+    }
+}
+
+test session-quiet "ngspice that ends without output fails" -body {
+    with_fake quiet {
+        trim::open_session [file join $cases trim_rc.sp] $scratch
+    }
+} -returnCodes error -match glob -result "*ngspice ended before answering*"
+
+test session-error "an ngspice error fails" -body {
+    with_fake error {
+        trim::open_session [file join $cases trim_rc.sp] $scratch
+    }
+} -returnCodes error -match glob -result "*ngspice reported 'Error: *"
+
+test session-garbled "garbled AC output from ngspice fails" -body {
+    with_fake garble {
+        set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+        try {
+            trim::measure_session $session 1.2 27 12
+        } finally {
+            trim::close_session $session
+        }
+    }
+} -returnCodes error -match glob -result "*line 3: cannot read*"
+
+test session-bad-deck "a deck that ngspice cannot load fails" -body {
+    set deck [file join $scratch bad.sp]
+    set channel [open $deck w]
+    puts $channel "* Deck with a missing cell\nx1 a b nocell\n.end"
+    close $channel
+    trim::open_session $deck $scratch
+} -returnCodes error -match glob -result "*loading*failed*"
+
+test bench-no-env "the bench outside signoff exits non-zero" -body {
+    set environment [array get ::env]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+    set status [catch {exec [info nameofexecutable] [file join $root trim trim.tcl] bench} message]
+    array set ::env $environment
+    list $status [string match "*SIGNOFF_HEADER is not set*" $message]
+} -result {1 1}
+
+# RC stand-in in one session
+
+proc rc_corner {code temp} {
+    set resistance [expr {7.9e3 * (1 + 2e-3 * ($temp - 27))}]
+    return [expr {1 / (2 * acos(-1) * $resistance * (1.58e-12 + $code * 33e-15))}]
+}
+
+test rc-corner "the stand-in's pole reads 1/(2 pi R C)" -body {
+    set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+    try {
+        set hz [trim::measure_session $session 1.2 27 12]
+    } finally {
+        trim::close_session $session
+    }
+    expr {[relative $hz [rc_corner 12 27]] < 3e-4}
+} -result 1
+
+test rc-search "the stand-in trims to code 13 in one session" -body {
+    set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+    try {
+        set result [trim::search_code [list trim::measure_session $session 1.2 27]]
+        set hot [trim::measure_session $session 1.2 85 13]
+    } finally {
+        trim::close_session $session
+    }
+    list [dict get $result code] [expr {[relative $hot [rc_corner 13 85]] < 3e-4}]
+} -result {13 1}
+
+# Transistor filter
+
+# Header as signoff writes it for a mismatch sample
+proc write_header {path temp} {
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set channel [open $path w]
+    puts $channel "* tt temp=$temp vdd=1.2 sample 3"
+    puts $channel ".lib $models/cornerMOSlv.lib mos_tt_mismatch"
+    puts $channel ".lib $models/cornerRES.lib res_typ_mismatch"
+    puts $channel ".lib $models/cornerCAP.lib cap_typ_mismatch"
+    puts $channel ".option seed=3 reltol=1e-4 method=gear"
+    puts $channel ".temp $temp"
+    puts $channel ".param vdd=1.2"
+    puts $channel ".param vcm=0.7"
+    close $channel
+}
+
+# Deck of the filter, building the leaf cells if needed
+proc filter_deck {name temp} {
+    set cells {transconductor cmfb bias trim_bank}
+    foreach cell $cells {
+        if {![file exists [file join $::root xschem $cell.sch]]} {
+            error "the leaf cell $cell has no schematic yet"
+        }
+    }
+    exec make -C $::root netlists 2>@1
+    set netlist [file join $::scratch cells.spice]
+    set channel [open $netlist w]
+    foreach cell $cells {
+        set source [open [file join $::root build netlist $cell.spice]]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+    set header [file join $::scratch header_$name.spice]
+    write_header $header $temp
+    set deck [file join $::scratch $name.sp]
+    trim::write_deck $deck $header $netlist $::root
+    return $deck
+}
+
+test filter-reset "two AC runs at one code with a reset between agree exactly" -body {
+    set session [trim::open_session [filter_deck reset 27] $scratch]
+    try {
+        set first [trim::run_response $session 12 1.2 27]
+        set other [trim::run_response $session 20 1.08 85]
+        set second [trim::run_response $session 12 1.2 27]
+    } finally {
+        trim::close_session $session
+    }
+    puts "corner [trim::find_corner $first] Hz, after other conditions [trim::find_corner $second] Hz"
+    list [expr {$first eq $second}] [expr {$first ne $other}]
+} -result {1 1}
+
+test filter-temperature "a temperature set in the session matches a fresh run" -body {
+    set session [trim::open_session [filter_deck live 27] $scratch]
+    try {
+        set live [trim::find_corner [trim::run_response $session 12 1.2 85]]
+        set room [trim::find_corner [trim::run_response $session 12 1.2 27]]
+    } finally {
+        trim::close_session $session
+    }
+
+    # Fresh run at 85 C straight from the deck
+    set session [trim::open_session [filter_deck fresh 85] $scratch]
+    try {
+        set path [file join $scratch trim_ac.txt]
+        file delete $path
+        trim::send_commands $session [list \
+            "ac dec $trim::pointsPerDecade $trim::sweepStart $trim::sweepStop" \
+            "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain"]
+        set fresh [trim::find_corner [trim::read_response $path]]
+    } finally {
+        trim::close_session $session
+    }
+    puts "85 C in session $live Hz, fresh $fresh Hz, 27 C $room Hz"
+    list [expr {$live == $fresh}] [expr {$live != $room}]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,419 @@
+# Corner trim search
+
+namespace eval trim {
+    # Bank design values, one side of V2
+    # The node value is the filter's own, taken from f-3dB at codes 0 and 31
+    # at tt (10.85 and 7.18 MHz): it counts V1 as well, and the switches' off
+    # capacitance.
+    variable capFixed 1.310e-12
+    variable capUnit 33.0e-15
+    variable capNode 0.650e-12
+    variable codeMax 31
+
+    # Search conditions
+    variable codeNominal 12
+    variable targetHz 10e6
+    variable trimVdd 1.2
+    variable trimTemp 27
+
+    # AC sweep, gain referred to its first point
+    variable sweepStart 100e3
+    variable sweepStop 100e6
+    variable pointsPerDecade 50
+
+    # Simulator, replaceable for tests
+    variable ngspice {ngspice -n -p}
+    variable osdiModels {psp103 psp103_nqs r3_cmc mosvar}
+
+    variable sessionCount 0
+}
+
+# Bank model
+
+proc trim::capacitance {code} {
+    variable capFixed
+    variable capUnit
+    variable capNode
+    return [expr {$capFixed + $capNode + $code * $capUnit}]
+}
+
+# Fractional change of the corner for one code at this code
+proc trim::step_fraction {code} {
+    variable capUnit
+    return [expr {$capUnit / [capacitance $code]}]
+}
+
+proc trim::estimate_code {measuredHz code} {
+    variable targetHz
+    variable capFixed
+    variable capUnit
+    variable capNode
+    if {![string is double -strict $measuredHz] || $measuredHz <= 0} {
+        error "trim: measured corner '$measuredHz' at code $code is not a positive frequency"
+    }
+    set needed [expr {[capacitance $code] * $measuredHz / $targetHz}]
+    return [expr {int(round(($needed - $capFixed - $capNode) / $capUnit))}]
+}
+
+proc trim::clamp_code {code} {
+    variable codeMax
+    return [expr {min(max($code, 0), $codeMax)}]
+}
+
+# Search
+
+# Measure is a command prefix; the code is appended and it returns f-3dB in Hz.
+proc trim::search_code {measure} {
+    variable codeNominal
+    variable codeMax
+
+    set measured [dict create]
+    set history {}
+
+    # Measure at the nominal code
+    set nominalHz [measure_once $measure $codeNominal measured history]
+
+    # Compute and clamp the code
+    set wanted [estimate_code $nominalHz $codeNominal]
+    set code [clamp_code $wanted]
+    set error [relative_error [measure_once $measure $code measured history]]
+
+    # Step while the error exceeds half a step and keeps improving
+    while {abs($error) > 0.5 * [step_fraction $code]} {
+        set next [expr {$error > 0 ? $code + 1 : $code - 1}]
+        if {$next < 0 || $next > $codeMax} {
+            break
+        }
+        set nextError [relative_error [measure_once $measure $next measured history]]
+        if {abs($nextError) >= abs($error)} {
+            break
+        }
+        set code $next
+        set error $nextError
+    }
+
+    # Flag a rail that stops the search; a rail code on target is not saturated
+    set outside [expr {abs($error) > 0.5 * [step_fraction $code]}]
+    set saturated [expr {$outside && (($code == $codeMax && $error > 0) || ($code == 0 && $error < 0))}]
+
+    return [dict create code $code wanted $wanted f3db [dict get $measured $code] \
+        error $error saturated $saturated history $history]
+}
+
+proc trim::measure_once {measure code measuredVar historyVar} {
+    upvar 1 $measuredVar measured $historyVar history
+    if {![dict exists $measured $code]} {
+        set hz [{*}$measure $code]
+        if {![string is double -strict $hz] || $hz <= 0} {
+            error "trim: measurement at code $code returned '$hz', not a positive frequency"
+        }
+        dict set measured $code $hz
+        lappend history $code $hz
+    }
+    return [dict get $measured $code]
+}
+
+proc trim::relative_error {hz} {
+    variable targetHz
+    return [expr {($hz - $targetHz) / $targetHz}]
+}
+
+# Response analysis
+
+# The -3 dB point relative to the first point, interpolated in log frequency
+proc trim::find_corner {response} {
+    set frequencies [dict get $response frequencies]
+    set gains [dict get $response gains]
+    set level [expr {[lindex $gains 0] - 10.0 * log10(2.0)}]
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set gain [lindex $gains $i]
+        if {$gain < $level} {
+            set lowF [lindex $frequencies [expr {$i - 1}]]
+            set lowG [lindex $gains [expr {$i - 1}]]
+            set highF [lindex $frequencies $i]
+            set fraction [expr {($lowG - $level) / ($lowG - $gain)}]
+            return [expr {10 ** (log10($lowF) + $fraction * (log10($highF) - log10($lowF)))}]
+        }
+    }
+    error "trim: the gain never falls 3 dB below its value at [lindex $frequencies 0] Hz up to [lindex $frequencies end] Hz"
+}
+
+# Gain at one frequency relative to the first point
+proc trim::find_gain {response hz} {
+    set frequencies [dict get $response frequencies]
+    set gains [dict get $response gains]
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set highF [lindex $frequencies $i]
+        if {$highF >= $hz} {
+            set lowF [lindex $frequencies [expr {$i - 1}]]
+            set lowG [lindex $gains [expr {$i - 1}]]
+            set highG [lindex $gains $i]
+            set fraction [expr {(log10($hz) - log10($lowF)) / (log10($highF) - log10($lowF))}]
+            return [expr {$lowG + $fraction * ($highG - $lowG) - [lindex $gains 0]}]
+        }
+    }
+    error "trim: $hz Hz lies outside the sweep"
+}
+
+# Read ngspice's wrdata table of frequency and gain
+proc trim::read_response {path} {
+    variable sweepStart
+    variable sweepStop
+    variable pointsPerDecade
+
+    if {![file exists $path]} {
+        error "trim: ngspice wrote no AC data to $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    # Check the header
+    set header [string trim [lindex $lines 0]]
+    if {[lindex $header 0] ne "frequency" || [llength $header] != 2} {
+        error "trim: $path line 1: expected the header 'frequency gain', found '$header'"
+    }
+
+    # Read each point
+    set frequencies {}
+    set gains {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [string trim $line]
+        if {[catch {llength $fields} count] || $count != 2
+            || ![string is double -strict [lindex $fields 0]]
+            || ![string is double -strict [lindex $fields 1]]} {
+            error "trim: $path line $number: cannot read '$line'"
+        }
+        lassign $fields hz gain
+        if {[llength $frequencies] > 0 && $hz <= [lindex $frequencies end]} {
+            error "trim: $path line $number: frequency $hz does not rise"
+        }
+        lappend frequencies $hz
+        lappend gains $gain
+    }
+
+    # Check the sweep is complete
+    set expected [expr {int(round(log10($sweepStop / $sweepStart) * $pointsPerDecade)) + 1}]
+    if {[llength $frequencies] != $expected} {
+        error "trim: $path holds [llength $frequencies] points, expected $expected"
+    }
+    if {abs([lindex $frequencies 0] / $sweepStart - 1) > 1e-6} {
+        error "trim: $path starts at [lindex $frequencies 0] Hz, expected $sweepStart Hz"
+    }
+    return [dict create frequencies $frequencies gains $gains]
+}
+
+# ngspice session
+
+# One session is one circuit and so one mismatch sample.
+proc trim::open_session {deck workDir} {
+    variable ngspice
+    variable osdiModels
+    variable sessionCount
+
+    if {![file readable $deck]} {
+        error "trim: cannot read the deck $deck"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "trim: PDK_ROOT is not set, so the kit's compact models cannot be loaded"
+    }
+    if {[catch {open |[concat $ngspice [list 2>@1]] r+} channel]} {
+        error "trim: cannot start ngspice ($ngspice): $channel"
+    }
+    fconfigure $channel -buffering line -translation lf
+    set session [namespace current]::session[incr sessionCount]
+    upvar #0 $session state
+    set state [dict create channel $channel work [file normalize $workDir] marker 0]
+
+    # Load the models, then the circuit
+    set commands {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"}
+    foreach model $osdiModels {
+        lappend commands "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
+    }
+    lappend commands "source [file normalize $deck]"
+    if {[catch {send_commands $session $commands} message]} {
+        close_session $session
+        error "trim: loading $deck failed: $message"
+    }
+    return $session
+}
+
+proc trim::close_session {session} {
+    upvar #0 $session state
+    if {![info exists state]} return
+    set channel [dict get $state channel]
+    catch {puts $channel quit}
+    catch {close $channel}
+    unset state
+}
+
+# Send commands and read up to a marker; any ngspice error fails.
+proc trim::send_commands {session commands} {
+    upvar #0 $session state
+    set channel [dict get $state channel]
+    dict incr state marker
+    set marker "trim-marker-[dict get $state marker]"
+
+    if {[catch {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo $marker"
+        flush $channel
+    } message]} {
+        error "ngspice stopped taking commands: $message"
+    }
+
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            error "ngspice ended before answering; its last lines were:\n[join [lrange $output end-9 end] \n]"
+        }
+        if {[string trim $line] eq $marker} {
+            break
+        }
+        lappend output $line
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|unknown subckt|could not find} $line]} {
+            set failure $line
+        }
+    }
+    if {[info exists failure]} {
+        error "ngspice reported '$failure'"
+    }
+    return $output
+}
+
+# AC response of the live circuit at one code, supply and temperature
+proc trim::run_response {session code vdd temp} {
+    variable sweepStart
+    variable sweepStop
+    variable pointsPerDecade
+    upvar #0 $session state
+
+    set path [file join [dict get $state work] trim_ac.txt]
+    file delete $path
+
+    # Change the circuit, then set the temperature, which reset restores to the deck's
+    set commands [list "alterparam code=$code" "alterparam vdd=$vdd" reset "option temp=$temp"]
+    lappend commands "ac dec $pointsPerDecade $sweepStart $sweepStop" \
+        "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain" "destroy all"
+    if {[catch {send_commands $session $commands} message]} {
+        error "trim: AC at code $code, $vdd V and $temp C failed: $message"
+    }
+    return [read_response $path]
+}
+
+# Responses are kept by code, supply and temperature for the session's own figures.
+proc trim::measure_session {session vdd temp code} {
+    upvar #0 $session state
+    set response [run_response $session $code $vdd $temp]
+    dict set state responses [list $code $vdd $temp] $response
+    set hz [find_corner $response]
+    puts [format "trim: code %d at %g V and %g C gives %.4f MHz" $code $vdd $temp [expr {$hz / 1e6}]]
+    return $hz
+}
+
+proc trim::stored_response {session code vdd temp} {
+    upvar #0 $session state
+    set key [list $code $vdd $temp]
+    if {![dict exists $state responses $key]} {
+        error "trim: no response was measured at code $code, $vdd V and $temp C"
+    }
+    return [dict get $state responses $key]
+}
+
+# Bench
+
+proc trim::require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "trim: $name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc trim::write_deck {path header netlist root} {
+    set channel [open $path w]
+    puts $channel "* Trim search on the transistor filter"
+    puts $channel ".include $header"
+    puts $channel ".include $netlist"
+    foreach level {spice/integrator.spice spice/biquad.spice benches/fixture.spice} {
+        set file [file join $root $level]
+        if {![file readable $file]} {
+            close $channel
+            error "trim: cannot read $file"
+        }
+        puts $channel ".include $file"
+    }
+    puts $channel ""
+    puts $channel "* Differential input through 1 kOhm a side"
+    puts $channel "vinp sinp 0 dc {vcm} ac 0.5"
+    puts $channel "vinn sinn 0 dc {vcm} ac 0.5 180"
+    puts $channel "rinp sinp inp 1k"
+    puts $channel "rinn sinn inn 1k"
+    puts $channel ""
+    puts $channel "xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad"
+    puts $channel ".end"
+    close $channel
+}
+
+proc trim::run_bench {} {
+    variable trimVdd
+    variable trimTemp
+    variable targetHz
+    variable codeMax
+
+    set header [require_env SIGNOFF_HEADER]
+    set netlist [require_env SIGNOFF_NETLIST]
+    set work [require_env SIGNOFF_DIR]
+    set heldVdd [require_env SIGNOFF_VDD]
+    set heldTemp [require_env SIGNOFF_TEMP]
+
+    # Write the deck and load it once
+    set deck [file join $work trim.sp]
+    write_deck $deck $header $netlist [pwd]
+    set session [open_session $deck $work]
+
+    try {
+        # Trim at 27 C and 1.2 V
+        set result [search_code [list [namespace current]::measure_session $session $trimVdd $trimTemp]]
+        set code [dict get $result code]
+        set gain5 [find_gain [stored_response $session $code $trimVdd $trimTemp] 5e6]
+
+        # Range of the bank on this die
+        set history [dict get $result history]
+        foreach end [list 0 $codeMax] {
+            if {[dict exists $history $end]} {
+                set range($end) [dict get $history $end]
+            } else {
+                set range($end) [measure_session $session $trimVdd $trimTemp $end]
+            }
+        }
+
+        # Hold the code at the run's own supply and temperature
+        set held [measure_session $session $heldVdd $heldTemp $code]
+    } finally {
+        close_session $session
+    }
+
+    puts [format "error_pct = %.4f" [expr {100.0 * abs([dict get $result error])}]]
+    puts [format "held_error_pct = %.4f" [expr {100.0 * abs($held - $targetHz) / $targetHz}]]
+    puts "code = $code"
+    puts [format "f3db_code0_mhz = %.4f" [expr {$range(0) / 1e6}]]
+    puts [format "f3db_code31_mhz = %.4f" [expr {$range($codeMax) / 1e6}]]
+    puts [format "gain_5mhz_db = %.4f" $gain5]
+    puts "saturated = [dict get $result saturated]"
+}
+
+# Command line
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argv ne "bench"} {
+        puts stderr "usage: tclsh trim/trim.tcl bench"
+        exit 2
+    }
+    if {[catch {trim::run_bench} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
