@@ -3,11 +3,11 @@
 namespace eval trim {
     # Bank design values, one side of V2
     # The node value is the filter's own, taken from f-3dB at codes 0 and 31
-    # at tt (10.85 and 7.18 MHz): it counts V1 as well, and the switches' off
+    # at tt (13.01 and 7.44 MHz): it counts V1 as well, and the switches' off
     # capacitance.
-    variable capFixed 1.310e-12
-    variable capUnit 33.0e-15
-    variable capNode 0.650e-12
+    variable capFixed 1.250e-12
+    variable capUnit 40.5e-15
+    variable capNode 0.427e-12
     variable codeMax 31
 
     # Search conditions

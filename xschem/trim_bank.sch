@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Trim bank, p side above, n side below. A bit high switches its capacitors in, so code 31 is the largest capacitance} -200 -140 0 0 0.3 0.3 {}
-T {C_f 1.31 pF: with the node parasitics, code 0 at slow and code 31 at fast land 5% beyond 10 MHz} -60 -110 0 0 0.2 0.2 {}
-T {Unit 4.64 um square, 33 fF at 1.5 fF/um2 and 0.04 fF/um. Bit k is 2^k whole units} 160 -80 0 0 0.2 0.2 {}
+T {C_f 1.25 pF: with the node parasitics, code 0 at slow and code 31 at fast land 5% or more beyond 10 MHz} -60 -110 0 0 0.2 0.2 {}
+T {Unit 5.14 um square, 40.5 fF at 1.5 fF/um2 and 0.04 fF/um. Bit k is 2^k whole units} 160 -80 0 0 0.2 0.2 {}
 T {Switches 0.5 um a unit: about 1.3 kOhm a unit (1.6 kOhm at slow), pole near 3.7 GHz} 160 180 0 0 0.2 0.2 {}
 T {Off, 0.39 fF a unit in series: code 0 carries 12 fF more than C_f} 160 205 0 0 0.2 0.2 {}
 T {Minimum size, the bits are static} 160 1000 0 0 0.2 0.2 {}
@@ -20,22 +20,22 @@ C {ipin.sym} -400 -140 0 0 {name=p6 lab=t3}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=t4}
 C {iopin.sym} -400 -100 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CFp model=cap_cmim w=29.5e-6 l=29.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CFp model=cap_cmim w=28.81e-6 l=28.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C0p model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C0p model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 200 30 0 0 {name=l4 sig_type=std_logic lab=bp0p}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1p[1:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1p[1:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 400 30 0 0 {name=l6 sig_type=std_logic lab=bp1p}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2p[3:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2p[3:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l8 sig_type=std_logic lab=bp2p}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3p[7:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3p[7:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 30 0 0 {name=l10 sig_type=std_logic lab=bp3p}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C4p[15:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C4p[15:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 sig_type=std_logic lab=bp4p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 120 0 0 {name=MS0p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -66,22 +66,22 @@ C {lab_pin.sym} 1000 120 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {capa.sym} 1250 0 0 0 {name=Cw_outp m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1250 -30 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1250 30 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CFn model=cap_cmim w=29.5e-6 l=29.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CFn model=cap_cmim w=28.81e-6 l=28.81e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 430 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C0n model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C0n model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l43 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 430 0 0 {name=l44 sig_type=std_logic lab=bp0n}
-C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C1n[1:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C1n[1:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 370 0 0 {name=l45 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 430 0 0 {name=l46 sig_type=std_logic lab=bp1n}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2n[3:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2n[3:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 600 430 0 0 {name=l48 sig_type=std_logic lab=bp2n}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C3n[7:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C3n[7:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 430 0 0 {name=l50 sig_type=std_logic lab=bp3n}
-C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C4n[15:0] model=cap_cmim w=4.64e-6 l=4.64e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C4n[15:0] model=cap_cmim w=5.14e-6 l=5.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l51 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1000 430 0 0 {name=l52 sig_type=std_logic lab=bp4n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 520 0 0 {name=MS0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -1,0 +1,6 @@
+* NMOS pair with a parameter that has no value
+.subckt pair inp inn outp outn tail
+xm1 outn inp tail tail sg13_lv_nmos w=0.3u l=0.13u
+xm2 outp inn tail tail sg13_lv_nmos w=0.3u
++ l=
+.ends
