@@ -144,7 +144,8 @@ test search-steps-up "a die that the estimate leaves low steps up" -body {
 } -result {1 1}
 
 test search-steps-down "a die that the estimate leaves high steps down twice" -body {
-    set measure [list die_with_node 0.3e-12 [expr {$trim::targetHz * 2.4e-12}]]
+    set node [expr {$trim::capNode - 0.35e-12}]
+    set measure [list die_with_node $node [expr {$trim::targetHz * 2.4e-12}]]
     set result [trim::search_code $measure]
     list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] < [dict get $result wanted] - 1}]
 } -result {1 1}
