@@ -8,6 +8,7 @@
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+.include benches/headroom.spice
 
 .tran 20n 40u
 .meas tran cm avg par('(v(outp)+v(outn))/2') from=35u to=40u

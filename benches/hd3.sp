@@ -9,6 +9,7 @@ vinn srcn vcm_src dc 0 sin(0 -50m 1meg)
 rinp srcp inp 1k
 rinn srcn inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+.include benches/headroom.spice
 
 .tran 2n 5u 0 2n
 .control

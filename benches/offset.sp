@@ -7,9 +7,9 @@
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+.include benches/headroom.spice
 
 .control
-op
 let offset_mv = 1000*(v(outp) - v(outn))
 print offset_mv
 .endc

@@ -8,6 +8,7 @@
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+.include benches/headroom.spice
 
 * The next stage has a supply of its own, so only vsup is counted.
 .tran 20n 40u

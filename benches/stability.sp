@@ -21,30 +21,12 @@ vpr2 cmc2_in cmc2_out dc 0 ac 0
 ipr2 0 cmc2_in dc 0 ac 0
 
 .control
-set noaskquit
-op
+set filter = xdut
+.endc
+.include benches/headroom.spice
 
-* Report the least headroom of the tails and loads
-let tail_min = 10
-let load_min = 10
-foreach gm xint1.xgma xint1.xgmb xint2.xgma xint2.xgmb
-  foreach side 1 2
-    let h = @n.xdut.{$gm}.xmt{$side}.nsg13_lv_nmos[vds] - @n.xdut.{$gm}.xmt{$side}.nsg13_lv_nmos[vdss]
-    if h < tail_min
-      let tail_min = h
-    end
-    foreach load xmf xmc
-      let h = abs(@n.xdut.{$gm}.{$load}{$side}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$gm}.{$load}{$side}.nsg13_lv_pmos[vdss])
-      if h < load_min
-        let load_min = h
-      end
-    end
-  end
-end
-let tail_mv = 1000*tail_min
-let load_mv = 1000*load_min
-echo "tail_headroom_mv = $&tail_mv"
-echo "load_headroom_mv = $&load_mv"
+.control
+set noaskquit
 
 * Probe each loop at the lowest and highest code
 foreach code 0 31
