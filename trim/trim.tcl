@@ -63,6 +63,9 @@ proc trim::clamp_code {code} {
 # Search
 
 # Measure is a command prefix; the code is appended and it returns f-3dB in Hz.
+# On a tester the corner must be read through the receiver's own next stage,
+# with that path's response divided out, and with no pad or probe on outp or
+# outn. Such a load sits on V2 alone, moves C2/C1 and trims to a wrong code.
 proc trim::search_code {measure} {
     variable codeNominal
     variable codeMax
