@@ -100,7 +100,7 @@ dev = [
   "Cross-coupled pair, a negative conductance that cancels most of the output conductance, so the integrator gain is 44 or more in magnitude"),
  ("MX2", N, 700, 340, dict(D="outn", G="outp", S="sx", B="vss"), dict(w="0.8u", l="2u", ng=1), ""),
  ("MXT", N, 350, 460, dict(D="sx", G="vbn", S="vss", B="vss"), dict(w="8.4u", l="2u", ng=1),
-  "4.7 uA at tt. Strong inversion keeps the pair linear for 200 mVpp, where a weak-inversion pair gave HD3 of -39 dBc"),
+  "2.8 uA at tt, 1.6 uA at slow. It mirrors vbn in weak inversion from a wider finger, so it does not keep the 8.4/25 ratio. The narrow pair sits in moderate inversion and stays linear for 200 mVpp, where a wide weak-inversion pair gave HD3 of -39.6 dBc"),
 ]
 notes = [(-400, 520, "Source-degenerated transconductor. v(outp)-v(outn) rises with v(inp)-v(inn)"),
          (-400, 550, "Tails and fixed loads take their density from the bias cell, the controlled loads theirs from the cmfb diode")]

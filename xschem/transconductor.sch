@@ -79,6 +79,6 @@ C {lab_pin.sym} 370 430 0 0 {name=l43 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 330 460 0 1 {name=l44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 370 490 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 460 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {4.7 uA at tt. Strong inversion keeps the pair linear for 200 mVpp, where a weak-inversion pair gave HD3 of -39 dBc} 440 430 0 0 0.15 0.15 {}
+T {2.8 uA at tt, 1.6 uA at slow. It mirrors vbn in weak inversion from a wider finger, so it does not keep the 8.4/25 ratio. The narrow pair sits in moderate inversion and stays linear for 200 mVpp, where a wide weak-inversion pair gave HD3 of -39.6 dBc} 440 430 0 0 0.15 0.15 {}
 T {Source-degenerated transconductor. v(outp)-v(outn) rises with v(inp)-v(inn)} -400 520 0 0 0.2 0.2 {}
 T {Tails and fixed loads take their density from the bias cell, the controlled loads theirs from the cmfb diode} -400 550 0 0 0.2 0.2 {}
