@@ -3,6 +3,8 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reading and hand calculation against the specification and the locked limits. Each finding below was folded into the plan before design started. A second reading of the plan later added the cases T1 and T2. The last column names the bench or test that now exercises each case. A case marked open is on the pending list.
 
+The transconductor later gained a cross-coupled NMOS pair on its outputs, because the plan's cell gave an integrator gain of only 5 to 7 (see the design failures). That change was reviewed on its own by short schematic simulations, and its cases are X1 to X4.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -67,3 +69,23 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
      - serious
      - After trim the trim bench also reads the gain at 5 MHz relative to 100 kHz, held by the project's own row butterworth_shape to within 0.25 dB of the Butterworth value (-0.26 dB) over corners and mismatch samples.
      - butterworth_shape row of the filter configuration
+   * - X1
+     - The cross-coupled pair leaves a small net node conductance whose sign follows supply and temperature. At tt the integrator gain moves from -49 at 27 C and 1.2 V to +54 at 85 C and 1.08 V, which moves Q and takes about 2.1% of the 5% held-corner budget. Together with the reference current's supply dependence (+9% from 1.08 to 1.32 V) the held corner reads 5.08% at tt, 85 C, 1.08 V.
+     - serious
+     - open. Wider loads, controlled loads at L = 2 um, and fixed loads and the PMOS mirror at L = 4 um each left the supply sensitivity of f-3dB near 3.3% (see the design failures). The fix must hold 1/A within about 0.02 over supply and temperature.
+     - held_accuracy row (trim bench at 1.08 and 1.32 V, -20 and 85 C)
+   * - X2
+     - At the crossing ff, bcs, -20 C, 1.32 V the integrator gain is -23.5, and the passband gain reads +0.36 dB, +0.39 dB worst of 20 mismatch samples, against the 0.5 dB row.
+     - minor
+     - open, with X1. The crossing is listed for the outside-CI runs, which are not built yet.
+     - passband_gain row; the crossing runs are pending
+   * - X3
+     - The cross-coupled tail carries 2.8 uA at tt, not the 4.7 uA first written, because it mirrors vbn in weak inversion from a finger of another width.
+     - minor
+     - The device table states the measured current. HD3 at slow is -45.9 dBc with it, against the -40 dBc row.
+     - linearity row at slow
+   * - X4
+     - A lone integrator with no differential feedback finds a latched operating point under mismatch at ff, -20 C, 1.32 V (16 of 20 samples). In the filter and in the fixture's next stage the node is damped, and power-up, a 1 Vpp overload and a supply step all recovered.
+     - minor
+     - Any bench of a lone integrator damps its node with a crossed transconductor. The model's block runs and the integrator's own configuration must do the same.
+     - open: the model and the integrator configuration are not built yet

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry names what failed, why, and what was changed. Figures are from schematic simulations at the corner given.
+
+## Integrator gain far below 45
+
+The transconductor as first drawn gave an integrator DC gain of 5 to 7 at every corner, against 45 or more. At 100 kHz the filter lost 1.36 dB and its corner fell to 6 MHz at tt. The NMOS devices run in weak inversion, where gm/gds is about 19 at L = 0.5 um and about 30 at L = 2 um, and the degeneration cancels out of the product G R_node. A cross-coupled NMOS pair with its own small tail was added on outp and outn of each transconductor. Its negative conductance cancels most of the node conductance, and the integrator gain is now -52 at tt, -249 at slow, -45 at fast and +52 at fast with 1.08 V. A negative gain is a slightly negative net node conductance, which the damping transconductor covers.
+
+## Cross-coupled pair limiting at 200 mVpp
+
+The first cross-coupled pair ran in weak inversion and limited under 100 mV of differential swing, so HD3 at the slow corner read -39.6 dBc. The pair was moved into strong inversion (0.8/2 um with a 4.7 uA tail at tt), which gives -46 dBc at slow and -51 dBc at tt.
+
+## Output common mode 25 to 40 mV low
+
+The fixed loads carried 0.70 of the tail current rather than 0.75, because the tails' drain-induced barrier lowering and the Vds difference of the PMOS mirror skewed the ratio. The fixed load was widened to 3.4 vbp references, and the cmfb pairs were set to the input pair's current density so that their tails track the main tails.
+
+## Controlled-load pole near crossover
+
+With the controlled loads at L = 2 um the cmc node was estimated at about 2 pF, which puts its pole near the loop's crossover. This was estimated, not simulated. The controlled loads use L = 1 um.
+
+## Off switches eating trim range
+
+Trim-bank switches of 1 um a unit put 21.6 fF of off-state capacitance on code 0, which costs range at the slow corner. They were halved to 0.5 um a unit, and the unit's pole stays near 3.7 GHz.
+
+## Trim range short at the slow and fast corners
+
+With C_f of 1.31 pF, a unit of 33 fF and a placeholder Q capacitor of 0.94 pF, code 0 at the slow corner reached only 8.95 MHz, and code 31 at the fast corner 9.84 MHz. The filter's fixed capacitance was larger than the first count and the Q capacitor was twice its proper size, which also lowered Q (gain at 5 MHz -0.47 dB against -0.26 dB). The Q capacitor was set to 445 fF from the node parasitics read from the AC admittance (V1 0.25 pF, V2 0.35 pF), and the bank to C_f 1.25 pF and a 40.5 fF unit. Code 0 at slow now gives 10.7 MHz and code 31 at fast 9.07 MHz, and the nominal code is 12.
+
+## Temperature lost on reset
+
+In one ngspice session, reset puts the deck's .temp back, so a temperature set before it is silently lost. The trim search sets the temperature after every reset.
+
+## Pseudo-noise resistors at the wrong temperature
+
+In ngspice 45 a resistor with an instance temp of 27 makes its noise at 327.15 K, whatever the run's temperature. The pseudo-noise resistors use dtemp = 27 - T, with T from the deck's .temp.
+
+## Sign-check operating point failing to converge
+
+The sign check's operating point with reltol 1e-7 and abstol 1e-15 failed on the filter after 8 minutes of gmin stepping. It uses reltol 1e-6 and vntol 1e-9, which converge at every corner.
+
+## Simulator notes inside printed numbers
+
+At the slow corner an ngspice message on stderr landed inside a printed number in a shared log, and the sign check could not read a device width. The mismatch tool sends stderr to a file of its own.
+
+## Held corner 0.08% over its limit at tt
+
+With the code chosen at 27 C and 1.2 V held, the corner at tt, 85 C and 1.08 V reads 5.08% low against 5%. From 1.08 to 1.32 V the corner rises 3.5% and from -20 to 85 C it falls 3.4% (ac bench at code 12). Two causes were found. The constant-gm reference's current rises 9% from 1.08 to 1.32 V, because MN2's drain follows vbp and the PMOS mirror's two devices sit at different Vds. And the net node conductance left after the cross-coupled pair changes sign over supply and temperature, which moves Q (about 2.1% of the error). Three attempts were recorded, each on the ac bench at tt at 1.08 and 1.32 V, 27 and 85 C:
+
+1. Fixed loads and the PMOS mirror twice as wide at L = 2 um: the corner still moved 3.4% over supply.
+2. Controlled loads and the cmfb diodes at L = 2 um: 3.3%.
+3. Fixed loads and the PMOS mirror at L = 4 um: 3.3%. MN2 at L = 4 um alone cut the reference's supply sensitivity only from 9% to 6.7%.
+
+None was kept. The row stays open until the reference is made supply-independent and the leftover conductance is held within about 2% of G over supply and temperature.
