@@ -21,11 +21,15 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 
 # Run every bench once at the typical corner
+# A bench that misses a row or fails a run is named at the end; the verdict
+# is make check's, which fails on anything that the pending list does not hold.
 benches: netlists
-	@for bench in $(BENCHES); do \
+	@missed=""; \
+	for bench in $(BENCHES); do \
 	    echo "== $$bench at tt"; \
-	    signoff sim signoff/biquad.toml $$bench --corner tt --out build/sim/$$bench || exit 1; \
-	done
+	    signoff sim signoff/biquad.toml $$bench --corner tt --out build/sim/$$bench || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run:$$missed"; fi
 
 # Rank the mismatch contributions of the whole filter at typical
 ranking: netlists
