@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reading and hand calculation against the specification and the locked limits. Each finding below was folded into the plan before design started. A second reading of the plan later added the cases T1 and T2. The last column names the bench or test that now exercises each case. A case marked open is on the pending list.
 
-The transconductor later gained a cross-coupled NMOS pair on its outputs, because the plan's cell gave an integrator gain of only 5 to 7 (see the design failures). That change was reviewed on its own by short schematic simulations, and its cases are X1 to X4.
+The transconductor later gained a cross-coupled NMOS pair on its outputs, because the plan's cell gave an integrator gain of only 5 to 7 (see the design failures). That change was reviewed on its own, and its cases are X1 to X4. Their figures are from schematic simulations: signoff sim of the trim, ac, cm, offset, hd3 and stability benches, and scratch ngspice decks of a lone integrator and of the filter with 20 mismatch samples.
 
 .. list-table::
    :header-rows: 1

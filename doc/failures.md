@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names what failed, why, and what was changed. Figures are from schematic simulations at the corner given.
+Each entry names what failed, why, and what was changed. Every figure is from a schematic simulation, either signoff sim of the bench named or a scratch ngspice deck of the block where no bench is named. No layout has been extracted yet.
 
 ## Integrator gain far below 45
 
