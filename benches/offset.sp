@@ -9,6 +9,7 @@ rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
+* The offset is read from the operating point that headroom.spice has just run.
 .control
 let offset_mv = 1000*(v(outp) - v(outn))
 print offset_mv

@@ -77,6 +77,13 @@ def write_sym(path, cell, order, left, right, top, bottom):
 
 X = "xschem/"
 
+
+def write_cell(cell, title, ports, dev, notes, left, right):
+    """Write a cell's schematic and its symbol, with vdd on top and vss below."""
+    open(X + cell + ".sch", "w").write(sch(title, ports, dev, notes))
+    write_sym(X + cell + ".sym", cell, [p for p, _ in ports], left, right, ("vdd", "inout"), ("vss", "inout"))
+
+
 # transconductor
 ports = [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("cmc", "in"),
          ("vbn", "in"), ("vbp", "in"), ("vdd", "inout"), ("vss", "inout")]
@@ -104,10 +111,9 @@ dev = [
 ]
 notes = [(-400, 520, "Source-degenerated transconductor. v(outp)-v(outn) rises with v(inp)-v(inn)"),
          (-400, 550, "Tails and fixed loads take their density from the bias cell, the controlled loads theirs from the cmfb diode")]
-open(X + "transconductor.sch", "w").write(sch("Transconductor", ports, dev, notes))
-write_sym(X + "transconductor.sym", "transconductor", [p for p, _ in ports],
-          [("inp", "in"), ("inn", "in"), ("cmc", "in"), ("vbn", "in"), ("vbp", "in")],
-          [("outp", "out"), ("outn", "out")], ("vdd", "inout"), ("vss", "inout"))
+write_cell("transconductor", "Transconductor", ports, dev, notes,
+           [("inp", "in"), ("inn", "in"), ("cmc", "in"), ("vbn", "in"), ("vbp", "in")],
+           [("outp", "out"), ("outn", "out")])
 
 # cmfb
 ports = [("outp", "in"), ("outn", "in"), ("vcm", "in"), ("cmc", "out"), ("vbn", "in"), ("vdd", "inout"), ("vss", "inout")]
@@ -127,10 +133,9 @@ dev = [
 ]
 notes = [(-400, 320, "Differential-difference amplifier. cmc rises with the output common mode"),
          (-400, 350, "At balance each pair splits evenly, and cmc sets each controlled load to half the diode current")]
-open(X + "cmfb.sch", "w").write(sch("Common-mode feedback amplifier", ports, dev, notes))
-write_sym(X + "cmfb.sym", "cmfb", [p for p, _ in ports],
-          [("outp", "in"), ("outn", "in"), ("vcm", "in"), ("vbn", "in")],
-          [("cmc", "out")], ("vdd", "inout"), ("vss", "inout"))
+write_cell("cmfb", "Common-mode feedback amplifier", ports, dev, notes,
+           [("outp", "in"), ("outn", "in"), ("vcm", "in"), ("vbn", "in")],
+           [("cmc", "out")])
 
 # bias
 ports = [("vbn", "out"), ("vbp", "out"), ("vdd", "inout"), ("vss", "inout")]
@@ -153,6 +158,5 @@ dev = [
   "Start-up kick from vbp into vbn"),
 ]
 notes = [(-400, 300, "Constant-gm reference. The start-up branch acts only while vbn is low")]
-open(X + "bias.sch", "w").write(sch("Constant-gm bias", ports, dev, notes))
-write_sym(X + "bias.sym", "bias", [p for p, _ in ports],
-          [], [("vbn", "out"), ("vbp", "out")], ("vdd", "inout"), ("vss", "inout"))
+write_cell("bias", "Constant-gm bias", ports, dev, notes,
+           [], [("vbn", "out"), ("vbp", "out")])
