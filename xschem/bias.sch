@@ -10,25 +10,25 @@ C {opin.sym} -400 -280 0 0 {name=p1 lab=vbn}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPA l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPA l=2u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 -200 0 1 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {Mirror, 48 um2 for matching} 90 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPB l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPB l=2u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 -200 0 1 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -230 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {vbp reference at the loads' density (L 2 um)} 490 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 0 0 1 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {vbn reference, a quarter tail at the tails' density, 50 um2 for matching} 90 -30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=2u w=100u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=rb}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 880 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -230 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -200 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {Start-up pull-up, well under 1 uA} 990 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MS2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 sig_type=std_logic lab=st}
 C {lab_pin.sym} 880 0 0 1 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 30 0 0 {name=l25 sig_type=std_logic lab=vss}

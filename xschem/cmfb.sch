@@ -46,13 +46,13 @@ C {lab_pin.sym} 770 -30 0 0 {name=l21 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 730 0 0 1 {name=l22 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 770 30 0 0 {name=l23 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 770 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MTA l=2u w=50u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MTA l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l25 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 80 200 0 1 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 200 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Two bias references each, 24.5 uA a pair at tt} 190 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MTB l=2u w=50u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MTB l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l29 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 580 200 0 1 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 230 0 0 {name=l31 sig_type=std_logic lab=vss}
