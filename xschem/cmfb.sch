@@ -4,58 +4,94 @@ K {}
 V {}
 S {}
 E {}
-T {Common-mode feedback amplifier} -400 -340 0 0 0.4 0.4 {}
-T {Typed out by xschem/generate.py from its device table} -400 -305 0 0 0.2 0.2 {}
-C {ipin.sym} -400 -280 0 0 {name=p1 lab=outp}
-C {ipin.sym} -400 -260 0 0 {name=p2 lab=outn}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=vcm}
-C {opin.sym} -400 -220 0 0 {name=p4 lab=cmc}
-C {ipin.sym} -400 -200 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -400 -180 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPD l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 0 {name=l1 sig_type=std_logic lab=da}
-C {lab_pin.sym} -20 -200 0 1 {name=l2 sig_type=std_logic lab=da}
-C {lab_pin.sym} 20 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {Dummy diode, keeps both halves of each pair at the same Vds} 90 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPC l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -170 0 0 {name=l5 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 680 -200 0 1 {name=l6 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 720 -230 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 720 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {cmc diode, twice a controlled load: the four controlled loads carry the 24 uA it carries} 790 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA1 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=da}
-C {lab_pin.sym} -20 0 0 1 {name=l10 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Pairs at the input pair's density, so their tails sit at the main tails' Vds} 90 -30 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MA2 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 -30 0 0 {name=l13 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 230 0 0 1 {name=l14 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 270 30 0 0 {name=l15 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 270 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MB1 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l17 sig_type=std_logic lab=da}
-C {lab_pin.sym} 480 0 0 1 {name=l18 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 520 30 0 0 {name=l19 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 520 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MB2 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -30 0 0 {name=l21 sig_type=std_logic lab=cmc}
-C {lab_pin.sym} 730 0 0 1 {name=l22 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 770 30 0 0 {name=l23 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 770 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MTA l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l25 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 80 200 0 1 {name=l26 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 120 230 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {Two bias references each, 24.5 uA a pair at tt} 190 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MTB l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=l29 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 580 200 0 1 {name=l30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 620 230 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Differential-difference amplifier. cmc rises with the output common mode} -400 320 0 0 0.2 0.2 {}
-T {At balance each pair splits evenly, and cmc sets each controlled load to half the diode current} -400 350 0 0 0.2 0.2 {}
+T {Common-mode feedback amplifier} -660 -470 0 0 0.5 0.5 {}
+T {MPD dummy diode, holds both halves
+of each pair at equal Vds} -660 -330 0 0 0.2 0.2 {}
+T {MPC cmc diode at 24 uA, twice a controlled
+load, so each controlled load carries half} 130 -330 0 0 0.2 0.2 {}
+T {MA1, MA2, MB1, MB2 at the input pair's density,
+so their tails sit at the main tails' Vds} -660 -60 0 0 0.2 0.2 {}
+T {MTA, MTB twice MN1 each,
+24.5 uA a pair at tt} -660 95 0 0 0.2 0.2 {}
+T {Differential-difference amplifier. cmc rises with the output common mode.
+At balance each pair splits evenly, and cmc sets each controlled load to half the diode current.} -660 290 0 0 0.2 0.2 {}
+C {ipin.sym} -700 0 0 0 {name=p1 lab=outp}
+C {ipin.sym} -700 40 0 0 {name=p2 lab=outn}
+C {ipin.sym} -700 80 0 0 {name=p3 lab=vcm}
+C {opin.sym} 700 -190 0 0 {name=p4 lab=cmc}
+C {ipin.sym} -700 150 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -700 -360 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -700 260 0 1 {name=p7 lab=vss}
+N -700 -360 700 -360 {lab=vdd}
+N -700 260 700 260 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -280 0 0 {name=MPD l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -320 -310 -320 -360 {lab=vdd}
+N -320 -280 -310 -280 {lab=vdd}
+N -310 -280 -310 -360 {lab=vdd}
+N -320 -250 -320 -200 {lab=da}
+N -320 -200 -320 -160 {lab=da}
+N -360 -280 -360 -200 {lab=da}
+N -360 -200 -320 -200 {lab=da}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -280 0 0 {name=MPC l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 0 -310 0 -360 {lab=vdd}
+N 0 -280 10 -280 {lab=vdd}
+N 10 -280 10 -360 {lab=vdd}
+N 0 -250 0 -220 {lab=cmc}
+N 0 -220 0 -190 {lab=cmc}
+N 0 -190 0 -110 {lab=cmc}
+N -40 -280 -40 -220 {lab=cmc}
+N -40 -220 0 -220 {lab=cmc}
+N 0 -190 700 -190 {lab=cmc}
+N -320 -160 320 -160 {lab=da}
+N -320 -160 -320 -30 {lab=da}
+N 320 -160 320 -30 {lab=da}
+N -80 -110 0 -110 {lab=cmc}
+N 0 -110 80 -110 {lab=cmc}
+N -80 -110 -80 -30 {lab=cmc}
+N 80 -110 80 -30 {lab=cmc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 0 0 0 {name=MA1 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 1 {name=MA2 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=MB2 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 1 {name=MB1 l=0.5u w=7.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -700 0 -360 0 {lab=outp}
+N -40 0 40 0 {lab=vcm}
+N 0 0 0 40 {lab=vcm}
+C {lab_pin.sym} 0 40 0 0 {name=l1 sig_type=std_logic lab=vcm}
+N 360 0 380 0 {lab=outn}
+C {lab_pin.sym} 380 0 0 1 {name=l2 sig_type=std_logic lab=outn}
+N -320 0 -310 0 {lab=vss}
+N -310 0 -310 50 {lab=vss}
+C {lab_pin.sym} -310 50 0 1 {name=l3 sig_type=std_logic lab=vss}
+N -80 0 -90 0 {lab=vss}
+N -90 0 -90 50 {lab=vss}
+C {lab_pin.sym} -90 50 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 80 0 90 0 {lab=vss}
+N 90 0 90 50 {lab=vss}
+C {lab_pin.sym} 90 50 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 320 0 310 0 {lab=vss}
+N 310 0 310 50 {lab=vss}
+C {lab_pin.sym} 310 50 0 0 {name=l6 sig_type=std_logic lab=vss}
+N -320 30 -320 90 {lab=ta}
+N -80 30 -80 90 {lab=ta}
+N -320 90 -200 90 {lab=ta}
+N -200 90 -80 90 {lab=ta}
+N -200 90 -200 120 {lab=ta}
+C {lab_wire.sym} -260 90 0 0 {name=l7 sig_type=std_logic lab=ta}
+N 80 30 80 90 {lab=tb}
+N 320 30 320 90 {lab=tb}
+N 80 90 200 90 {lab=tb}
+N 200 90 320 90 {lab=tb}
+N 200 90 200 120 {lab=tb}
+C {lab_wire.sym} 260 90 0 0 {name=l8 sig_type=std_logic lab=tb}
+C {lab_wire.sym} -160 -160 0 0 {name=l9 sig_type=std_logic lab=da}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 150 0 0 {name=MTA l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 150 0 1 {name=MTB l=2u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -700 150 -240 150 {lab=vbn}
+N 240 150 260 150 {lab=vbn}
+C {lab_pin.sym} 260 150 0 1 {name=l10 sig_type=std_logic lab=vbn}
+N -200 180 -200 260 {lab=vss}
+N -200 150 -190 150 {lab=vss}
+N -190 150 -190 260 {lab=vss}
+N 200 180 200 260 {lab=vss}
+N 200 150 190 150 {lab=vss}
+N 190 150 190 260 {lab=vss}
