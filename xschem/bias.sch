@@ -4,86 +4,140 @@ K {}
 V {}
 S {}
 E {}
-T {Constant-gm bias} -500 -430 0 0 0.5 0.5 {}
-T {MPA mirror,
-48 um2 for matching} -500 -270 0 0 0.2 0.2 {}
-T {MPB vbp reference at the
-loads' density (L 2 um)} 120 -310 0 0 0.2 0.2 {}
-T {MN1 vbn reference, a quarter tail at
-the tails' density, 50 um2 for matching} -500 -20 0 0 0.2 0.2 {}
-T {MN2 K = 4} 120 -40 0 0 0.2 0.2 {}
-T {RB 5.0 kOhm sets
-13.9 uA a branch at tt} 120 80 0 0 0.2 0.2 {}
+T {Constant-gm bias} -660 -560 0 0 0.5 0.5 {}
+T {MPA mirror, MPB vbp reference,
+five vbp unit fingers each} -660 -400 0 0 0.2 0.2 {}
+T {MN1 vbn reference,
+five unit fingers} -660 -150 0 0 0.2 0.2 {}
+T {MNC cascode holds MN2's
+drain at MN1's, so the current
+moves 1.1% from 1.08 to 1.32 V
+instead of 9%} 80 -235 0 0 0.2 0.2 {}
+T {MN2 K = 4} 110 -130 0 0 0.2 0.2 {}
+T {RB 4.5 kOhm sets the reference,
+about 11 uA at tt} 110 -40 0 0 0.2 0.2 {}
+T {MQB one vbp unit
+for the cascode bias} 480 -390 0 0 0.2 0.2 {}
+T {MDB1 replica of
+MNC's density} 480 -265 0 0 0.2 0.2 {}
+T {MDB2 replica of MN1,
+one unit finger, so
+MN2's drain sits at vbn} 480 -145 0 0 0.2 0.2 {}
 T {MS1 start-up pull-up,
-well under 1 uA} 560 -270 0 0 0.2 0.2 {}
-T {MS2 pulls st low once vbn
-is up, so MS3 turns off} 560 -20 0 0 0.2 0.2 {}
-T {MS3 kicks vbp
-current into vbn
-at start-up} 275 -75 0 0 0.2 0.2 {}
-T {Constant-gm reference. The start-up branch acts only while vbn is low.} -500 260 0 0 0.2 0.2 {}
-C {opin.sym} 740 -120 0 0 {name=p1 lab=vbn}
-C {opin.sym} 740 -160 0 0 {name=p2 lab=vbp}
-C {iopin.sym} -540 -320 0 1 {name=p3 lab=vdd}
-C {iopin.sym} -540 220 0 1 {name=p4 lab=vss}
-N -540 -320 740 -320 {lab=vdd}
-N -540 220 740 220 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -240 0 1 {name=MPA l=2u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -240 0 0 {name=MPB l=2u w=24u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -200 -270 -200 -320 {lab=vdd}
-N -200 -240 -210 -240 {lab=vdd}
-N -210 -240 -210 -320 {lab=vdd}
-N 0 -270 0 -320 {lab=vdd}
-N 0 -240 10 -240 {lab=vdd}
-N 10 -240 10 -320 {lab=vdd}
-N -160 -240 -80 -240 {lab=vbp}
-N -80 -240 -40 -240 {lab=vbp}
-N -80 -240 -80 -180 {lab=vbp}
-N -80 -180 0 -180 {lab=vbp}
-N 0 -210 0 -200 {lab=vbp}
-N 0 -200 0 -180 {lab=vbp}
-N 0 -180 0 -30 {lab=vbp}
-N -200 -210 -200 -90 {lab=vbn}
-N -200 -90 -200 -50 {lab=vbn}
-N -200 -50 -200 -30 {lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=MN1 l=2u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MN2 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -160 0 -120 0 {lab=vbn}
-N -120 0 -40 0 {lab=vbn}
-N -120 0 -120 -50 {lab=vbn}
-N -120 -50 -200 -50 {lab=vbn}
-N -200 30 -200 220 {lab=vss}
-N -200 0 -210 0 {lab=vss}
-N -210 0 -210 220 {lab=vss}
-N 0 0 10 0 {lab=vss}
-N 10 0 10 60 {lab=vss}
-C {lab_pin.sym} 10 60 0 1 {name=l1 sig_type=std_logic lab=vss}
-N 0 30 0 70 {lab=rb}
-C {lab_wire.sym} 0 50 0 0 {name=l2 sig_type=std_logic lab=rb}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RB w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-N 0 130 0 220 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -120 0 1 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 260 -150 260 -200 {lab=vbp}
-N 260 -200 0 -200 {lab=vbp}
-C {lab_wire.sym} 200 -200 0 0 {name=l5 sig_type=std_logic lab=vbp}
-N 260 -120 250 -120 {lab=vss}
-N 250 -120 250 -170 {lab=vss}
-C {lab_pin.sym} 250 -170 0 0 {name=l3 sig_type=std_logic lab=vss}
-N 260 -90 -200 -90 {lab=vbn}
-C {lab_wire.sym} -60 -90 0 0 {name=l6 sig_type=std_logic lab=vbn}
-N 260 -90 260 0 {lab=vbn}
-N 260 0 360 0 {lab=vbn}
-N 300 -120 400 -120 {lab=st}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -240 0 1 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 400 -270 400 -320 {lab=vdd}
-N 400 -240 390 -240 {lab=vdd}
-N 390 -240 390 -320 {lab=vdd}
-N 440 -240 540 -240 {lab=vss}
-N 540 -240 540 220 {lab=vss}
-N 400 -210 400 -120 {lab=st}
-N 400 -120 400 -30 {lab=st}
-C {lab_wire.sym} 400 -160 0 0 {name=l4 sig_type=std_logic lab=st}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MS2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 400 30 400 220 {lab=vss}
-N 400 0 410 0 {lab=vss}
-N 410 0 410 220 {lab=vss}
+well under 1 uA} 880 -400 0 0 0.2 0.2 {}
+T {MS2 pulls st low once vbn is up,
+so MS3 and MS4 turn off} 480 10 0 0 0.2 0.2 {}
+T {MS3 kicks vbp current
+into vbn at start-up} 1010 -130 0 0 0.2 0.2 {}
+T {MS4 lifts vcasb during start-up,
+since MNC blocks MN2 until
+vcasb is up} 1210 -230 0 0 0.2 0.2 {}
+T {Constant-gm reference. The start-up branch acts only while vbn is low.} -660 160 0 0 0.2 0.2 {}
+C {opin.sym} 1400 -120 0 0 {name=p1 lab=vbn}
+C {opin.sym} 1400 -160 0 0 {name=p2 lab=vbp}
+C {iopin.sym} -700 -440 0 1 {name=p3 lab=vdd}
+C {iopin.sym} -700 120 0 1 {name=p4 lab=vss}
+N -700 -440 1400 -440 {lab=vdd}
+N -700 120 1400 120 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -360 0 1 {name=MPA l=4u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -360 0 0 {name=MPB l=4u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -200 -390 -200 -440 {lab=vdd}
+N -200 -360 -210 -360 {lab=vdd}
+N -210 -360 -210 -440 {lab=vdd}
+N 0 -390 0 -440 {lab=vdd}
+N 0 -360 10 -360 {lab=vdd}
+N 10 -360 10 -440 {lab=vdd}
+N -160 -360 -80 -360 {lab=vbp}
+N -80 -360 -40 -360 {lab=vbp}
+N -80 -360 -80 -300 {lab=vbp}
+N -80 -300 0 -300 {lab=vbp}
+N 0 -330 0 -300 {lab=vbp}
+N 0 -300 0 -280 {lab=vbp}
+N 0 -300 120 -300 {lab=vbp}
+N 120 -300 120 -360 {lab=vbp}
+N 120 -360 360 -360 {lab=vbp}
+C {lab_wire.sym} 240 -360 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -250 0 1 {name=MNC l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 0 -250 -10 -250 {lab=vss}
+N -10 -250 -10 -205 {lab=vss}
+C {lab_pin.sym} -10 -205 0 0 {name=l2 sig_type=std_logic lab=vss}
+N 0 -220 0 -160 {lab=d2}
+C {lab_wire.sym} 0 -185 0 1 {name=l3 sig_type=std_logic lab=d2}
+N 40 -250 320 -250 {lab=vcasb}
+N 320 -250 320 -290 {lab=vcasb}
+N 320 -290 400 -290 {lab=vcasb}
+C {lab_wire.sym} 360 -290 0 0 {name=l4 sig_type=std_logic lab=vcasb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -130 0 1 {name=MN1 l=2u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -130 0 0 {name=MN2 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -200 -330 -200 -180 {lab=vbn}
+N -200 -180 -200 -160 {lab=vbn}
+C {lab_wire.sym} -200 -250 0 1 {name=l5 sig_type=std_logic lab=vbn}
+N -160 -130 -120 -130 {lab=vbn}
+N -120 -130 -40 -130 {lab=vbn}
+N -120 -130 -120 -180 {lab=vbn}
+N -120 -180 -200 -180 {lab=vbn}
+N -200 -100 -200 120 {lab=vss}
+N -200 -130 -210 -130 {lab=vss}
+N -210 -130 -210 120 {lab=vss}
+N 0 -130 10 -130 {lab=vss}
+N 10 -130 10 -85 {lab=vss}
+C {lab_pin.sym} 10 -85 0 1 {name=l6 sig_type=std_logic lab=vss}
+N 0 -100 0 -60 {lab=rb}
+C {lab_wire.sym} 0 -70 0 0 {name=l7 sig_type=std_logic lab=rb}
+C {sg13g2_pr/rppd.sym} 0 -30 0 0 {name=RB w=1u l=17u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+N 0 0 0 120 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -360 0 0 {name=MQB l=4u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 400 -390 400 -440 {lab=vdd}
+N 400 -360 410 -360 {lab=vdd}
+N 410 -360 410 -440 {lab=vdd}
+N 400 -330 400 -290 {lab=vcasb}
+N 400 -290 400 -280 {lab=vcasb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -250 0 1 {name=MDB1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 -250 440 -290 {lab=vcasb}
+N 440 -290 400 -290 {lab=vcasb}
+N 400 -250 390 -250 {lab=vss}
+N 390 -250 390 -205 {lab=vss}
+C {lab_pin.sym} 390 -205 0 0 {name=l8 sig_type=std_logic lab=vss}
+N 400 -220 400 -180 {lab=ddb}
+N 400 -180 400 -160 {lab=ddb}
+C {lab_wire.sym} 400 -200 0 1 {name=l9 sig_type=std_logic lab=ddb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=MDB2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 -130 440 -180 {lab=ddb}
+N 440 -180 400 -180 {lab=ddb}
+N 400 -100 400 120 {lab=vss}
+N 400 -130 390 -130 {lab=vss}
+N 390 -130 390 120 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 1 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 760 -390 760 -440 {lab=vdd}
+N 760 -360 750 -360 {lab=vdd}
+N 750 -360 750 -440 {lab=vdd}
+N 800 -360 820 -360 {lab=vss}
+C {lab_pin.sym} 820 -360 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 760 -330 760 -300 {lab=st}
+N 760 -300 760 -200 {lab=st}
+N 760 -200 760 -160 {lab=st}
+C {lab_wire.sym} 760 -250 0 1 {name=l11 sig_type=std_logic lab=st}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -130 0 0 {name=MS2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 -130 700 -130 {lab=vbn}
+C {lab_pin.sym} 700 -130 0 0 {name=l12 sig_type=std_logic lab=vbn}
+N 760 -100 760 120 {lab=vss}
+N 760 -130 770 -130 {lab=vss}
+N 770 -130 770 120 {lab=vss}
+N 760 -200 940 -200 {lab=st}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -200 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 980 -230 980 -260 {lab=vbp}
+N 980 -260 940 -260 {lab=vbp}
+C {lab_pin.sym} 940 -260 0 0 {name=l13 sig_type=std_logic lab=vbp}
+N 980 -170 980 -140 {lab=vbn}
+N 980 -140 940 -140 {lab=vbn}
+C {lab_pin.sym} 940 -140 0 0 {name=l14 sig_type=std_logic lab=vbn}
+N 980 -200 990 -200 {lab=vss}
+N 990 -200 990 120 {lab=vss}
+N 760 -300 1140 -300 {lab=st}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -300 0 0 {name=MS4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1180 -330 1180 -440 {lab=vdd}
+N 1180 -270 1180 -240 {lab=vcasb}
+N 1180 -240 1140 -240 {lab=vcasb}
+C {lab_pin.sym} 1140 -240 0 0 {name=l15 sig_type=std_logic lab=vcasb}
+N 1180 -300 1190 -300 {lab=vss}
+N 1190 -300 1190 120 {lab=vss}

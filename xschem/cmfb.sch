@@ -6,13 +6,13 @@ S {}
 E {}
 T {Common-mode feedback amplifier} -660 -470 0 0 0.5 0.5 {}
 T {MPD dummy diode, holds both halves
-of each pair at equal Vds} -660 -330 0 0 0.2 0.2 {}
-T {MPC cmc diode at 24 uA, twice a controlled
-load, so each controlled load carries half} 130 -330 0 0 0.2 0.2 {}
+of each pair at equal Vds. L 2 um
+matches the controlled loads} -660 -330 0 0 0.2 0.2 {}
+T {MPC cmc diode, twice a controlled load,
+so each controlled load carries half} 130 -330 0 0 0.2 0.2 {}
 T {MA1, MA2, MB1, MB2 at the input pair's density,
 so their tails sit at the main tails' Vds} -660 -60 0 0 0.2 0.2 {}
-T {MTA, MTB twice MN1 each,
-24.5 uA a pair at tt} -660 95 0 0 0.2 0.2 {}
+T {MTA, MTB twice MN1 each} -660 95 0 0 0.2 0.2 {}
 T {Differential-difference amplifier. cmc rises with the output common mode.
 At balance each pair splits evenly, and cmc sets each controlled load to half the diode current.} -660 290 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=outp}
@@ -24,7 +24,7 @@ C {iopin.sym} -700 -360 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -700 260 0 1 {name=p7 lab=vss}
 N -700 -360 700 -360 {lab=vdd}
 N -700 260 700 260 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -280 0 0 {name=MPD l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -280 0 0 {name=MPD l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -320 -310 -320 -360 {lab=vdd}
 N -320 -280 -310 -280 {lab=vdd}
 N -310 -280 -310 -360 {lab=vdd}
@@ -32,7 +32,7 @@ N -320 -250 -320 -200 {lab=da}
 N -320 -200 -320 -160 {lab=da}
 N -360 -280 -360 -200 {lab=da}
 N -360 -200 -320 -200 {lab=da}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -280 0 0 {name=MPC l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -280 0 0 {name=MPC l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -310 0 -360 {lab=vdd}
 N 0 -280 10 -280 {lab=vdd}
 N 10 -280 10 -360 {lab=vdd}

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names what failed, why, and what was changed. Every figure is from a schematic simulation, either signoff sim of the bench named or a scratch ngspice deck of the block where no bench is named. No layout has been extracted yet.
+Each entry names what failed, why, and what was changed. Every figure is from a schematic simulation, either signoff sim of the bench named or a scratch ngspice deck of the block where no bench is named, unless the entry says that it was read on the extracted integrator.
 
 ## Integrator gain far below 45
 
@@ -51,3 +51,26 @@ With the code chosen at 27 C and 1.2 V held, the corner at tt, 85 C and 1.08 V r
 3. Fixed loads and the PMOS mirror at L = 4 um: 3.3%. MN2 at L = 4 um alone cut the reference's supply sensitivity only from 9% to 6.7%.
 
 None was kept. The row stays open until the reference is made supply-independent and the leftover conductance is held within about 2% of G over supply and temperature.
+
+## Held corner, second round
+
+The drift of the held corner was split into its parts with a scratch deck that reads w0 from the -90 degree point and Q from the gain there, on the filter at code 12 at tt, slow and fast over 1.08 to 1.32 V and -20 to 85 C (signoff sim of a scratch configuration, schematic). With the cross-coupled pair, w0 moved only 0.5% while Q moved from 0.672 to 0.725. The held error was almost wholly Q, which follows the net node conductance of V2 (Q is about 0.707 times 1 - g/G). That conductance, measured on a lone integrator with its outputs driven, ran from -4.7% to +2.9% of G: the loads' and the input pair's output conductance rise with temperature and fall with supply, and the cross-coupled pair's gm does not follow them. Four attempts were recorded, each as the drift of f-3dB from its value at 27 C and 1.2 V.
+
+1. Input pair at L = 1 um and controlled loads at L = 2 um, cross-coupled pair kept: the node conductance still spanned 6.2% of G and the drift stayed at -4.8% to +3.2% at tt.
+2. All loads and the input pair long (L = 4, 2 and 2 um), cross-coupled pair halved: Q then held within 4.4%, but the input pair left weak inversion, so G followed its gm, and the drift was unchanged at -4.7% to +3.1%.
+3. Cascodes on the input pair, biased from a stack of two diodes, and no cross-coupled pair: the node conductance stayed positive (1.1% to 4.6% of G) and Q held within 1.5%, but the stack's voltage follows two threshold voltages. At ff the input pair was pushed to 0.1 V of Vds and at tt, 85 C the cascode to the edge of triode, and the drift was -5.2% to +4.7%.
+4. The same cascodes with their gate taken from the midpoint of R_s through a replica diode and a resistor, so that the input pair's Vds is set by a current through a resistor and follows the input common mode and process. R_s was split into 20 short rppd segments, whose contacts give the resistor a slope of -2.4% from -20 to 85 C instead of +1.7%, which offsets the rising node conductance. The reference gained a cascode on MN2, biased by a replica stack, so that its current moves 1.1% from 1.08 to 1.32 V instead of 9%. The drift is now -1.3% to +0.4% at tt, -1.3% to +0.6% at slow and -1.9% to +0.3% at fast.
+
+Attempt 4 was kept. With one long R_s in place of the short segments, the drift of the same design was -2.8% to +1.3% at tt, so the segments take about 1.5 points of the temperature slope. The cascode left the node conductance positive at every corner, which costs passband gain: -0.27 dB at tt, -0.30 dB at slow and -0.39 dB at fast, all within the 0.5 dB row but over the 0.25 dB design target.
+
+## Start-up of the cascoded reference
+
+With the cascode on MN2, the reference took 9.5 us to reach half its current at the slow corner from the zero-current state (startup bench, schematic), against the 10 us row. The start-up branch pulled vbp down through MS3 alone, but MN2 carried no current until the cascode's gate stack was up, and that stack is fed from vbp. A start-up device MS4 now lifts the cascode's gate while st is high, and the delay is 4.2 us at slow.
+
+## Cascoded loads' common mode
+
+With the fixed loads at 17 unit fingers the output common mode sat 28 to 43 mV above vcm at 1.08 V without mismatch, because the cascode bias branch takes its current out of the tails and the longer loads carry more of the current. The fixed loads have 15 unit fingers, and the offset is 3 to 18 mV.
+
+## Common-mode loop margin with long controlled loads
+
+Controlled loads and cmfb diodes at L = 4 um, tried to cut the node conductance further, dropped the common-mode loop's phase margin to 31 degrees at tt (stability bench), because the cmc node grew to several picofarads. They stay at L = 2 um, where the margin is 66 to 82 degrees.
