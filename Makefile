@@ -2,17 +2,43 @@
 
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := transconductor cmfb bias trim_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac function trim cm offset hd3 power noise stability startup mismatch
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists benches ranking test check clean
+.PHONY: all netlists layout extracted benches ranking crossings test check clean
 
-all: netlists benches ranking
+all: netlists layout benches ranking
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/integrator.spice
+
+# The drawn integrator's schematic for LVS: its level and its leaf cells
+# without the estimated wire loads, which the layout replaces
+build/netlist/integrator.spice: spice/integrator.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	cat build/netlist/transconductor.spice build/netlist/cmfb.spice build/netlist/trim_bank.spice $< \
+	    | grep -v '^Cw_' > $@
+
+# Draw the integrator in Magic and add the resistor blocking layer
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.tcl layout/transconductor.tcl layout/cmfb.tcl layout/trim_bank.tcl layout/extblock.py
+	@mkdir -p $(@D) build/magic
+	rm -f build/magic/*.mag
+	cd build/magic && INTEGRATOR_GDS=$(CURDIR)/$@ magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/integrator.tcl > magic.log 2>&1 \
+	    < /dev/null || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@; see build/magic/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Extract the drawn integrator as signoff simulates it
+extracted: build/extracted/integrator.spice
+
+build/extracted/integrator.spice: build/gds/integrator.gds build/netlist/integrator.spice
+	signoff extract signoff/integrator.toml integrator
 
 # Netlist one leaf cell; xschem needs a .xschem folder in HOME
 build/netlist/%.spice: xschem/%.sch
@@ -23,7 +49,7 @@ build/netlist/%.spice: xschem/%.sch
 # Run every bench once at the typical corner
 # A bench that misses a row or fails a run is named at the end; the verdict
 # is make check's, which fails on anything that the pending list does not hold.
-benches: netlists
+benches: netlists layout
 	@missed=""; \
 	for bench in $(BENCHES); do \
 	    echo "== $$bench at tt"; \
@@ -32,11 +58,17 @@ benches: netlists
 	if [ -n "$$missed" ]; then echo "benches with a missed row or a failed run:$$missed"; fi
 
 # Rank the mismatch contributions of the whole filter at typical
-ranking: netlists
+ranking: netlists extracted
 	tclsh mismatch/mismatch.tcl rank
 
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
+	$(PYTHON_EXE) layout/rules.py build/gds/integrator.gds
+
+# Run each block's shortest bench once at the crossings of the ranges
+# These runs stay outside CI; their figures are kept in doc/crossings.md.
+crossings: netlists layout
+	bash benches/crossings.sh
 
 check: test
 	@for config in $(CONFIGS); do \

@@ -1,5 +1,4 @@
 * Filter AC response at the nominal trim code
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

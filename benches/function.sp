@@ -1,5 +1,4 @@
 * Two-tone rejection in transient at the nominal trim code
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,4 @@
 * Third harmonic for 200 mVpp differential at 1 MHz
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

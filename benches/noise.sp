@@ -1,5 +1,4 @@
 * Output noise integrated from 1 kHz to 10 MHz
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

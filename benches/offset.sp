@@ -1,5 +1,4 @@
 * Differential output offset from the operating point
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 
@@ -9,8 +8,8 @@ rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
-* The offset is read from the operating point that headroom.spice has just run.
 .control
+op
 let offset_mv = 1000*(v(outp) - v(outn))
 print offset_mv
 .endc

@@ -1,5 +1,4 @@
 * Supply power after start-up
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 .param vstart=0 ramp=10u

@@ -1,6 +1,5 @@
 Common-mode loop stability, Tian probe in each integrator's cmc loop
 
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

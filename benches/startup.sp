@@ -1,6 +1,5 @@
 Bias start-up delay, ramped supply and zero-current state
 
-.include spice/integrator.spice
 .include spice/biquad.spice
 .include benches/fixture.spice
 

@@ -1162,8 +1162,7 @@ proc mismatch::main {arguments} {
             set dir [file normalize $::env(SIGNOFF_DIR)]
             dict set options dir $dir
             dict set options header $::env(SIGNOFF_HEADER)
-            dict set options netlists [list $::env(SIGNOFF_NETLIST) \
-                [file join $root spice integrator.spice] [file join $root spice biquad.spice]]
+            dict set options netlists [list $::env(SIGNOFF_NETLIST) [file join $root spice biquad.spice]]
             dict set options tops [list [writeFilterTop [file join $dir filter_top.spice] $root]]
         }
         rank {
@@ -1173,12 +1172,12 @@ proc mismatch::main {arguments} {
             dict set options dir $dir
             set kit [locateKit [dict get $options kit]]
             dict set options header [writeHeader [file join $dir header.spice] $kit tt 1.2 27 {vcm 0.70}]
-            set netlists {}
-            foreach cell {transconductor cmfb bias trim_bank} {
+            # The integrator is the one extracted from its layout
+            set netlists [list [file join $root build extracted integrator.spice]]
+            foreach cell {bias trim_bank} {
                 lappend netlists [file join $root build netlist $cell.spice]
             }
-            dict set options netlists [list {*}$netlists \
-                [file join $root spice integrator.spice] [file join $root spice biquad.spice]]
+            dict set options netlists [list {*}$netlists [file join $root spice biquad.spice]]
             dict set options tops [list [writeFilterTop [file join $dir filter_top.spice] $root]]
         }
         estimate {

@@ -1,7 +1,8 @@
 # Test runner
 #
-# Each suite runs in a tclsh of its own. A failure named in tests/misses
-# is reported as a listed miss and does not fail the run.
+# Each Tcl suite runs in a tclsh of its own and each Python suite in
+# $PYTHON_EXE. A failure named in tests/misses is reported as a listed miss
+# and does not fail the run.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -46,6 +47,25 @@ foreach suite [lsort [glob -directory $here *.test]] {
             incr failed
         }
     }
+    if {$status && $fail == 0} {
+        lappend broken [file tail $suite]
+        incr failed
+    }
+}
+
+# Run the Python suites, which end with their own count line
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+foreach suite [lsort [glob -nocomplain -directory $here *_test.py]] {
+    puts "suite [file tail $suite]"
+    set status [catch {exec $python $suite 2>@1} output]
+    puts $output
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> pass fail]} {
+        lappend broken [file tail $suite]
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed $fail
     if {$status && $fail == 0} {
         lappend broken [file tail $suite]
         incr failed

@@ -137,15 +137,21 @@ test search-swapped "a measurement with its sign swapped gives another code" -bo
     expr {[dict get $result code] != 17}
 } -result 1
 
+# Dies whose node differs from the design value by 0.35 pF, both best at code 25
+proc offset_die {offset} {
+    set node [expr {$trim::capNode + $offset}]
+    set scale [expr {$trim::targetHz * ($trim::capFixed + $node + 25 * $trim::capUnit)}]
+    return [list die_with_node $node $scale]
+}
+
 test search-steps-up "a die that the estimate leaves low steps up" -body {
-    set measure [list die_with_node 0.3e-12 [expr {$trim::targetHz * 1.9e-12}]]
+    set measure [offset_die 0.35e-12]
     set result [trim::search_code $measure]
     list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] > [dict get $result wanted]}]
 } -result {1 1}
 
 test search-steps-down "a die that the estimate leaves high steps down twice" -body {
-    set node [expr {$trim::capNode - 0.35e-12}]
-    set measure [list die_with_node $node [expr {$trim::targetHz * 2.4e-12}]]
+    set measure [offset_die -0.35e-12]
     set result [trim::search_code $measure]
     list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] < [dict get $result wanted] - 1}]
 } -result {1 1}
@@ -229,6 +235,22 @@ test session-bad-deck "a deck that ngspice cannot load fails" -body {
     trim::open_session $deck $scratch
 } -returnCodes error -match glob -result "*loading*failed*"
 
+test capacitors-known "an extracted integrator with three wiring capacitors counts 3" -body {
+    trim::count_extracted_capacitors [file join $cases trim_extracted.spice]
+} -result 3
+
+test capacitors-schematic "a schematic integrator counts 0" -body {
+    trim::count_extracted_capacitors [file join $cases trim_schematic.spice]
+} -result 0
+
+test capacitors-twice "an integrator defined twice fails" -body {
+    trim::count_extracted_capacitors [file join $cases trim_twice.spice]
+} -returnCodes error -match glob -result "*defines the integrator 2 times*"
+
+test capacitors-missing "a missing netlist fails" -body {
+    trim::count_extracted_capacitors [file join $cases no_such_netlist.spice]
+} -returnCodes error -match glob -result "*cannot read*"
+
 test bench-no-env "the bench outside signoff exits non-zero" -body {
     set environment [array get ::env]
     unset -nocomplain ::env(SIGNOFF_HEADER)
@@ -298,6 +320,9 @@ proc filter_deck {name temp} {
         puts $channel [read $source]
         close $source
     }
+    set source [open [file join $::root spice integrator.spice]]
+    puts $channel [read $source]
+    close $source
     close $channel
     set header [file join $::scratch header_$name.spice]
     write_header $header $temp

@@ -3,11 +3,11 @@
 namespace eval trim {
     # Bank design values, one side of V2
     # The node value is the filter's own, taken from f-3dB at codes 0 and 31
-    # at tt (13.01 and 7.44 MHz): it counts V1 as well, and the switches' off
-    # capacitance.
-    variable capFixed 1.250e-12
+    # at tt with the integrators extracted (12.66 and 7.69 MHz): it counts V1
+    # as well, and the off capacitance of the units' bottom plates.
+    variable capFixed 0.850e-12
     variable capUnit 40.5e-15
-    variable capNode 0.427e-12
+    variable capNode 1.095e-12
     variable codeMax 31
 
     # Search conditions
@@ -329,6 +329,36 @@ proc trim::stored_response {session code vdd temp} {
 
 # Bench
 
+# Capacitors inside the integrator's subcircuit, which only an extracted
+# integrator carries
+proc trim::count_extracted_capacitors {netlist} {
+    if {![file readable $netlist]} {
+        error "trim: cannot read the netlist $netlist"
+    }
+    set channel [open $netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set inside 0
+    set found 0
+    set count 0
+    foreach line $lines {
+        set words [string tolower [string trim $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "integrator"}]
+            incr found $inside
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $words 0] eq "c"} {
+            incr count
+        }
+    }
+    if {$found != 1} {
+        error "trim: $netlist defines the integrator $found times, not once"
+    }
+    return $count
+}
+
 proc trim::require_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "trim: $name is not set; the bench runs under signoff"
@@ -341,7 +371,7 @@ proc trim::write_deck {path header netlist root} {
     puts $channel "* Trim search on the transistor filter"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
-    foreach level {spice/integrator.spice spice/biquad.spice benches/fixture.spice} {
+    foreach level {spice/biquad.spice benches/fixture.spice} {
         set file [file join $root $level]
         if {![file readable $file]} {
             close $channel
@@ -372,6 +402,9 @@ proc trim::run_bench {} {
     set work [require_env SIGNOFF_DIR]
     set heldVdd [require_env SIGNOFF_VDD]
     set heldTemp [require_env SIGNOFF_TEMP]
+
+    # Count the integrator's extracted capacitors
+    set capacitors [count_extracted_capacitors $netlist]
 
     # Write the deck and load it once
     set deck [file join $work trim.sp]
@@ -407,6 +440,7 @@ proc trim::run_bench {} {
     puts [format "f3db_code31_mhz = %.4f" [expr {$range($codeMax) / 1e6}]]
     puts [format "gain_5mhz_db = %.4f" $gain5]
     puts "saturated = [dict get $result saturated]"
+    puts "extracted_capacitors = $capacitors"
 }
 
 # Command line

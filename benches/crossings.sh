@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Crossing runs
+
+# Runs each block's shortest bench once, without mismatch, at each crossing
+# corner of benches/crossings.toml, and keeps every log in build/crossings.
+set -u
+cd "$(dirname "$0")/.."
+corners="ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs"
+benches="ac stability startup cm trim"
+out=build/crossings
+mkdir -p "$out"
+failed=""
+
+for corner in $corners; do
+    for bench in $benches; do
+        echo "== $bench at $corner"
+        log="$out/${bench}_${corner}.log"
+        signoff sim benches/crossings.toml "$bench" --corner "$corner" --samples 0 \
+            --out "$out/${bench}_${corner}" > "$log" 2>&1
+        status=$?
+        grep -E "^($bench|row) " "$log"
+        # A missed row is a figure to record; a run that printed no figure failed
+        if ! grep -qE "^$bench $corner" "$log"; then
+            echo "   no figures (exit $status), see $log"
+            failed="$failed ${bench}@${corner}"
+        fi
+    done
+done
+
+if [ -n "$failed" ]; then
+    echo "runs that printed no figures:$failed"
+    exit 1
+fi
+echo "every crossing run printed its figures; logs in $out"

@@ -1,0 +1,312 @@
+# Common-mode feedback amplifier layout
+
+namespace eval layout {}
+
+namespace eval layout::cmfb {
+    # Device sizes, one finger each
+    variable pair_w 3.75      ;# each pair ABBA in one 4-finger diffusion
+    variable pair_l 0.5
+    variable tail_w 5.0       ;# unit finger shared by every NMOS on vbn
+    variable tail_l 2.0
+    variable tail_fingers 10
+    variable diode_w 12.0
+    variable diode_l 2.0      ;# same L as the controlled loads
+    variable diode_fingers 4
+
+    # Floorplan
+    variable gap 0.6          ;# diffusion break between generator instances
+    variable edge 29.5        ;# half width of the cell
+    variable top 31.9
+}
+
+# Paint one rectangle
+proc layout::cmfb::rect {layer x1 y1 x2 y2} {
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    paint $layer
+}
+
+# Drop a Via2 at a point
+proc layout::cmfb::via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Draw a horizontal Metal3 track
+proc layout::cmfb::track {y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect metal3 [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# Place a kit device with its cell origin at a point
+# A generated cell is made once for each parameter set and reused, also
+# when another block of the same session made it first.
+proc layout::cmfb::place {name device x y orient args} {
+    set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
+    set cell ${device}_[magic::get_gencell_hash $parameters]
+    if {[cellname list exists $cell] eq "0"} {
+        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [format %.3f $x] [format %.3f $y]
+    }
+    identify $name
+    select clear
+}
+
+# Place a MOS row segment by the centre of its diffusion
+# The generator centres the whole device with its gate contacts, so a
+# device with a contact on one side only sits 0.095 um off its diffusion.
+proc layout::cmfb::mos {name device x y w l nf gates orient args} {
+    switch $gates {
+        top    {set shift 0.095;  set contacts {topc 1 botc 0}}
+        bottom {set shift -0.095; set contacts {topc 0 botc 1}}
+        both   {set shift 0.0;    set contacts {topc 1 botc 1}}
+    }
+    place $name $device $x [expr {$y + $shift}] $orient w $w l $l nf $nf \
+        guard 0 {*}$contacts {*}$args
+}
+
+# Return the x of stripe k of a segment centred at x
+proc layout::cmfb::stripe {x nf l k} {
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+
+# Return the half width of a segment's diffusion
+proc layout::cmfb::half {nf l} {
+    expr {$nf * ($l + 0.38) / 2.0 + 0.15}
+}
+
+# Return the Via1 coverage that keeps a stripe's Metal2 clear of the gate bar
+proc layout::cmfb::coverage {w} {
+    expr {int(100.0 * (1.0 - 0.2 / ($w - 0.15)))}
+}
+
+# Blanket a dummy with Metal1 so that its gate, source and drain share one net
+proc layout::cmfb::blanket {x y l w {below ""} {above ""}} {
+    set h [half 1 $l]
+    set y1 [expr {$y - $w / 2.0 - 0.4}]
+    set y2 [expr {$y + $w / 2.0 + 0.4}]
+    if {$below ne ""} {set y1 $below}
+    if {$above ne ""} {set y2 $above}
+    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Draw a tap strip under Metal1
+proc layout::cmfb::tap {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set contact psc; set implant psd
+    } else {
+        set contact nsc; set implant nsd
+    }
+    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
+    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
+}
+
+# Label a Metal3 pin square at one edge
+proc layout::cmfb::pin {name side y1 y2} {
+    variable edge
+    if {$side eq "left"} {
+        set x1 [expr {-$edge}]; set x2 [expr {1.0 - $edge}]
+    } else {
+        set x1 [expr {$edge - 1.0}]; set x2 $edge
+    }
+    rect metal3 $x1 $y1 $x2 $y2
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    label $name c metal3
+    select area label
+    port make
+    select clear
+}
+
+# Label a supply rail on Metal2
+proc layout::cmfb::rail {name y1 y2} {
+    variable edge
+    rect metal1 -$edge $y1 $edge $y2
+    rect metal2 -$edge $y1 $edge $y2
+    rect via1 [expr {0.3 - $edge}] [expr {$y1 + 0.4}] [expr {$edge - 0.3}] [expr {$y2 - 0.4}]
+    box values -$edge $y1 $edge $y2
+    label $name c metal2
+    select area label
+    port make
+    select clear
+}
+
+proc layout::draw_cmfb {} {
+    cmfb::draw
+}
+
+proc layout::cmfb::draw {} {
+    foreach name {pair_w pair_l tail_w tail_l tail_fingers diode_w diode_l
+            diode_fingers gap edge top} {
+        variable $name
+    }
+
+    puts "cmfb: drawing"
+    load cmfb -force
+    units microns
+    snap internal
+
+    # Clear what an earlier call drew
+    box values -1000 -1000 1000 1000
+    select area
+    delete
+    select clear
+
+    # Draw the rails, taps and n-well
+    rail vss 0.0 2.0
+    rail vdd [expr {$top - 2.0}] $top
+    tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] 1.0
+    tap n [expr {0.5 - $edge}] [expr {$edge - 0.5}] [expr {$top - 1.0}]
+    set tap_middle 9.35
+    tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_middle
+    rect nwell -$edge 16.0 $edge $top
+
+    # Set one channel column for each net that leaves a row
+    set x_ta -27.9
+    set x_da -28.9
+    set x_tb 27.9
+    set x_cmc 28.9
+
+    # Place the tail row
+    # MTA and MTB share one diffusion in AABB order that ends in ta, so both
+    # centroids sit on the centre line.
+    puts "cmfb: tails"
+    set fingers [expr {2 * $tail_fingers}]
+    set y_tail [expr {3.0 + $tail_w / 2.0}]
+    set y_vbn [expr {3.0 + $tail_w + 0.22}]
+    set y_ta [expr {$y_tail - 0.6}]
+    set y_tb [expr {$y_tail + 0.6}]
+    set tail_half [half $fingers $tail_l]
+    mos mt sg13_lv_nmos 0.0 $y_tail $tail_w $tail_l $fingers top "" \
+        conn_gates 1 viasrc 0 viadrn [coverage $tail_w] viagate 100
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [stripe 0.0 $fingers $tail_l $k]
+        switch [expr {$k % 4}] {
+            0 {via2 $xs $y_ta}
+            2 {via2 $xs $y_tb}
+            default {
+                rect metal1 [expr {$xs - 0.13}] 2.0 [expr {$xs + 0.13}] [expr {$y_tail - $tail_w / 2.0 + 0.3}]
+            }
+        }
+        if {$k % 4 == 1} {
+            via2 [expr {$xs + ($tail_l + 0.38) / 2.0}] $y_vbn
+        }
+    }
+    set x_dummy [expr {$tail_half + $gap + [half 1 $tail_l]}]
+    foreach side {-1 1} suffix {l r} {
+        set x [expr {$side * $x_dummy}]
+        mos dt_$suffix sg13_lv_nmos $x $y_tail $tail_w $tail_l 1 top "" \
+            viasrc 0 viadrn 0 viagate 0
+        blanket $x $y_tail $tail_l $tail_w 2.0 [expr {$tap_middle + 0.2}]
+    }
+    set x_end [expr {$tail_half - 0.15}]
+    track $y_ta [expr {$x_ta - 0.2}] [expr {$x_end + 0.15}]
+    track $y_tb [expr {0.15 - $x_end}] [expr {$x_tb + 0.2}]
+    track $y_vbn -$edge $edge
+    pin vbn left $y_vbn [expr {$y_vbn + 1.0}]
+    rect metal3 [expr {$edge - 1.0}] $y_vbn $edge [expr {$y_vbn + 1.0}]
+
+    # Place the differential pairs
+    # Each pair is one diffusion da, t, cmc, t, da, with the outer fingers on
+    # the sensed output and the inner two on vcm. MA (outp) sits left of MB
+    # (outn), so the two sides mirror each other.
+    puts "cmfb: pairs"
+    set y_pair 12.5
+    set y_gate_high [expr {$y_pair + $pair_w / 2.0 + 0.22}]
+    set y_gate_low [expr {$y_pair - $pair_w / 2.0 - 0.22}]
+    set pair_tracks {da -1.05 ta -0.35 tb 0.35 cmc 1.05}
+    set pair_pitch [expr {$pair_l + 0.38}]
+    set x_pair [expr {[half 4 $pair_l] + $gap / 2.0}]
+    foreach side {-1 1} suffix {a b} tail {ta tb} {
+        set x [expr {$side * $x_pair}]
+        mos m$suffix sg13_lv_nmos $x $y_pair $pair_w $pair_l 4 both "" \
+            conn_gates 0 viasrc [coverage $pair_w] viadrn [coverage $pair_w] viagate 100
+        foreach k {0 1 2 3 4} net [list da $tail cmc $tail da] {
+            via2 [stripe $x 4 $pair_l $k] [expr {$y_pair + [dict get $pair_tracks $net]}]
+        }
+
+        # Widen every gate pad on Metal2 to meet the minimum area
+        for {set k 0} {$k < 4} {incr k} {
+            set xf [expr {[stripe $x 4 $pair_l $k] + $pair_pitch / 2.0}]
+            rect metal2 [expr {$xf - 0.14}] [expr {$y_gate_high - 0.145}] [expr {$xf + 0.14}] [expr {$y_gate_high + 0.45}]
+            rect metal2 [expr {$xf - 0.14}] [expr {$y_gate_low - 0.45}] [expr {$xf + 0.14}] [expr {$y_gate_low + 0.145}]
+            if {$k == 0 || $k == 3} {
+                via2 $xf $y_gate_high
+            } else {
+                via2 $xf $y_gate_low
+            }
+        }
+        set x [expr {$side * ($x_pair + [half 4 $pair_l] + $gap + [half 1 $pair_l])}]
+        mos dp_$suffix sg13_lv_nmos $x $y_pair $pair_w $pair_l 1 top "" \
+            viasrc 0 viadrn 0 viagate 0
+        blanket $x $y_pair $pair_l $pair_w [expr {$tap_middle - 0.2}]
+    }
+    set x_inner [expr {$x_pair - 1.5 * $pair_pitch - 0.2}]
+    set x_outer [expr {$x_pair + [half 4 $pair_l]}]
+    track [expr {$y_pair - 1.05}] [expr {$x_da - 0.2}] $x_outer
+    track [expr {$y_pair - 0.35}] [expr {$x_ta - 0.2}] [expr {0.15 - $x_pair + $pair_pitch}]
+    track [expr {$y_pair + 0.35}] [expr {$x_pair - $pair_pitch - 0.15}] [expr {$x_tb + 0.2}]
+    track [expr {$y_pair + 1.05}] [expr {-0.15 - $x_pair}] [expr {$x_cmc + 0.2}]
+    track $y_gate_high -$edge [expr {-$x_inner}]
+    track $y_gate_high $x_inner $edge
+    track $y_gate_low -$edge $edge
+    pin outp left [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
+    pin outn right [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
+    pin vcm left [expr {$y_gate_low - 0.85}] [expr {$y_gate_low + 0.15}]
+    rect metal3 [expr {$edge - 1.0}] [expr {$y_gate_low - 0.85}] $edge [expr {$y_gate_low + 0.15}]
+
+    # Place the diode loads side by side
+    # Each drain stripe is joined to the gate bar on Metal1 below the diffusion.
+    puts "cmfb: diode loads"
+    set y_bottom 16.9
+    set y_diode [expr {$y_bottom + $diode_w / 2.0}]
+    set y_bar [expr {$y_bottom - 0.22}]
+    set diode_half [half $diode_fingers $diode_l]
+    set diode_pitch [expr {$diode_l + 0.38}]
+    set x_diode [expr {$diode_half + $gap / 2.0}]
+    foreach side {-1 1} name {mpd mpc} {
+        set x [expr {$side * $x_diode}]
+        mos $name sg13_lv_pmos $x $y_diode $diode_w $diode_l $diode_fingers bottom "" \
+            conn_gates 1 viasrc 0 viadrn 0 viagate 100
+        for {set k 0} {$k <= $diode_fingers} {incr k} {
+            set xs [stripe $x $diode_fingers $diode_l $k]
+            if {$k % 2} {
+                rect metal1 [expr {$xs - 0.13}] [expr {$y_bottom + $diode_w - 0.3}] [expr {$xs + 0.13}] [expr {$top - 2.0}]
+            } else {
+                rect metal1 [expr {$xs - 0.13}] [expr {$y_bar - 0.1}] [expr {$xs + 0.13}] [expr {$y_bottom + 0.3}]
+            }
+            if {$k < $diode_fingers} {
+                via2 [expr {$xs + $diode_pitch / 2.0}] $y_bar
+            }
+        }
+        set x [expr {$side * ($x_diode + $diode_half + $gap + [half 1 $diode_l])}]
+        mos dd_$name sg13_lv_pmos $x $y_diode $diode_w $diode_l 1 bottom "" \
+            viasrc 0 viadrn 0 viagate 0
+        blanket $x $y_diode $diode_l $diode_w "" [expr {$top - 2.0}]
+    }
+    set x_bar [expr {$x_diode - $diode_half + 0.15}]
+    track $y_bar [expr {$x_da - 0.2}] [expr {-$x_bar}]
+    track $y_bar $x_bar $edge
+    pin cmc right [expr {$y_bar - 0.15}] [expr {$y_bar + 0.85}]
+
+    # Join each net's tracks in its channel column
+    puts "cmfb: channels"
+    set columns [list \
+        $x_ta [list $y_ta [expr {$y_pair - 0.35}]] \
+        $x_tb [list $y_tb [expr {$y_pair + 0.35}]] \
+        $x_da [list [expr {$y_pair - 1.05}] $y_bar] \
+        $x_cmc [list [expr {$y_pair + 1.05}] $y_bar]]
+    foreach {x ys} $columns {
+        set ys [lsort -real $ys]
+        rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        foreach y $ys {
+            via2 $x $y
+        }
+    }
+
+    select clear
+    puts "cmfb: done"
+}

@@ -1,0 +1,491 @@
+# Trim bank layout
+
+namespace eval layout {}
+namespace eval layout::trim_bank {
+    # Unit pitch and array origin (column and row 0 are the dummy ring)
+    variable pitch_x 6.94
+    variable pitch_y 7.44
+    variable array_x 37.5
+    variable array_y 7.0
+
+    # Fixed capacitors, one above the other, left of the array
+    variable fixed_side 23.75   ;# C_f 0.85 pF a side
+    variable fixed_x 18.005
+    variable fixed_half 12.475  ;# half the side and the bottom plate's 0.6 um margin
+
+    # Collectors, switches, substrate spine, inverters, n-well tie
+    variable collector_x 104.5
+    variable switch_x 114.0
+    variable spine_x 116.5
+    variable nmos_x 118.5
+    variable pmos_x 122.1
+    variable tie_x 124.1
+    variable right_edge 125.6
+
+    # Rails
+    variable rail_height 2.5
+    variable top_rail_y 78.5
+}
+
+# Paint one rectangle, coordinates in um snapped to the 5 nm grid
+proc layout::trim_bank::rect {layer x1 y1 x2 y2} {
+    set coords {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend coords [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+    }
+    box {*}$coords
+    paint $layer
+}
+
+# Place a generated cell with its origin at (x, y)
+proc layout::trim_bank::place {cell name x y {orientation 0}} {
+    box 0 0 0 0
+    set instance [getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
+    identify $name
+    return $instance
+}
+
+# Paint a pin shape and make its label a port
+proc layout::trim_bank::pin {name layer x1 y1 x2 y2 index {paint_layer ""}} {
+    if {$paint_layer eq ""} {
+        set paint_layer $layer
+    }
+    rect $paint_layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# Stack vias from Metal1 (or higher) up to Metal4 on a 0.2 um cut with 0.4 um pads
+proc layout::trim_bank::stack {x y from to} {
+    set vias {via1 via2 via3 via4}
+    set metals {m1 m2 m3 m4 m5}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc layout::trim_bank::column_x {column} {
+    variable pitch_x
+    variable array_x
+    return [expr {$array_x + $column * $pitch_x}]
+}
+
+proc layout::trim_bank::row_y {row} {
+    variable pitch_y
+    variable array_y
+    return [expr {$array_y + $row * $pitch_y}]
+}
+
+# Switch slot s holds bit s/2, p side on even slots
+proc layout::trim_bank::slot_y {slot} {
+    variable pitch_y
+    variable array_y
+    return [expr {$array_y + ($slot - 0.5) * $pitch_y}]
+}
+
+# Bottom-plate net index 2k for bpKp and 2k+1 for bpKn
+proc layout::trim_bank::track_offset {net} {
+    return [expr {-2.7 + 0.6 * $net}]
+}
+
+proc layout::trim_bank::collector {net} {
+    variable collector_x
+    return [expr {$collector_x + 0.8 * $net}]
+}
+
+# Assign every unit of the array to a bit or to the dummies
+# Columns alternate p n n p p n n p so that both sides share one centroid.
+# The bits of a side sit symmetric about the array centre, bit 4 in the
+# two inner columns, and the odd unit left over by 31 is a dummy at the
+# top of the outer column, next to the ring.
+proc layout::trim_bank::unit_map {} {
+    set outer_a {3 3 3 2 1 2 3 dummy}
+    set outer_b {0 3 2 1 2 3 3 3}
+    set map [dict create]
+    for {set column 0} {$column < 10} {incr column} {
+        for {set row 0} {$row < 10} {incr row} {
+            dict set map $column,$row dummy
+        }
+    }
+    foreach {side a b inner_1 inner_2} {p 1 8 4 5 n 2 7 3 6} {
+        for {set row 1} {$row <= 8} {incr row} {
+            set bit [lindex $outer_a [expr {$row - 1}]]
+            if {$bit ne "dummy"} {
+                dict set map $a,$row [list $side $bit]
+            }
+            dict set map $b,$row [list $side [lindex $outer_b [expr {$row - 1}]]]
+            dict set map $inner_1,$row [list $side 4]
+            dict set map $inner_2,$row [list $side 4]
+        }
+    }
+    return $map
+}
+
+proc layout::trim_bank::net_index {side bit} {
+    return [expr {2 * $bit + ($side eq "n" ? 1 : 0)}]
+}
+
+# Draw the unit array, its ring of dummies and the fixed capacitors
+proc layout::trim_bank::draw_capacitors {} {
+    variable fixed_side
+    variable fixed_x
+    variable fixed_half
+
+    puts "trim_bank: placing 100 unit capacitors"
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim unit_template w 5.14 l 5.14 doports 0
+    set unit_cell [instance list celldef unit_template]
+    select cell unit_template
+    delete
+    set map [unit_map]
+    set tracks [dict create]
+
+    # Place the units and hang each real unit's bottom plate on its track
+    for {set column 0} {$column < 10} {incr column} {
+        for {set row 0} {$row < 10} {incr row} {
+            set x [column_x $column]
+            set y [row_y $row]
+            place $unit_cell unit_${column}_$row $x $y
+            set role [dict get $map $column,$row]
+            if {$role eq "dummy"} {
+                continue
+            }
+            set net [net_index {*}$role]
+            set track_y [expr {$y + [track_offset $net]}]
+
+            # Tab keeps Via4 0.81 um off the MIM edge
+            rect m5 [expr {$x - 0.3}] [expr {$y - 3.7}] [expr {$x + 0.3}] [expr {$y - 3.1}]
+            rect via4 [expr {$x - 0.1}] [expr {$y - 3.6}] [expr {$x + 0.1}] [expr {$y - 3.4}]
+            rect m4 [expr {$x - 0.15}] [expr {$y - 3.65}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
+            rect via3 [expr {$x - 0.1}] [expr {$track_y - 0.1}] [expr {$x + 0.1}] [expr {$track_y + 0.1}]
+
+            # Remember the leftmost unit of each track
+            set key $net,$row
+            if {![dict exists $tracks $key] || [dict get $tracks $key] > $x} {
+                dict set tracks $key $x
+            }
+        }
+    }
+
+    # Run each track to its collector
+    dict for {key start} $tracks {
+        lassign [split $key ,] net row
+        set track_y [expr {[row_y $row] + [track_offset $net]}]
+        rect m3 [expr {$start - 0.15}] [expr {$track_y - 0.15}] [expr {[collector $net] + 0.15}] [expr {$track_y + 0.15}]
+        rect via3 [expr {[collector $net] - 0.1}] [expr {$track_y - 0.1}] [expr {[collector $net] + 0.1}] [expr {$track_y + 0.1}]
+    }
+
+    # Strap the top plates of each real column
+    foreach {column first} {1 1 2 1 3 1 4 1 5 1 6 1 7 1 8 1} {
+        set last [expr {$column <= 2 ? 7 : 8}]
+        set x [column_x $column]
+        rect m6 [expr {$x - 0.82}] [row_y $first] [expr {$x + 0.82}] [row_y $last]
+    }
+
+    # Join the dummy bottom plates into one Metal5 ring
+    set left [expr {[column_x 0] - 3.17}]
+    set right [expr {[column_x 9] + 3.17}]
+    set bottom [expr {[row_y 0] - 3.17}]
+    set top [expr {[row_y 9] + 3.17}]
+    rect m5 $left $bottom $right [expr {[row_y 0] + 3.17}]
+    rect m5 $left [expr {[row_y 9] - 3.17}] $right $top
+    rect m5 $left $bottom [expr {[column_x 0] + 3.17}] $top
+    rect m5 [expr {[column_x 9] - 3.17}] $bottom $right $top
+    rect m5 $left [expr {[row_y 8] - 3.17}] [expr {[column_x 2] + 3.17}] [expr {[row_y 8] + 3.17}]
+    rect m5 [expr {[column_x 1] - 3.17}] [row_y 8] [expr {[column_x 2] + 3.17}] [row_y 9]
+
+    # Join the dummy top plates into one TopMetal1 ring
+    set left [expr {[column_x 0] - 2.37}]
+    set right [expr {[column_x 9] + 2.37}]
+    set bottom [expr {[row_y 0] - 2.37}]
+    set top [expr {[row_y 9] + 2.37}]
+    rect m6 $left $bottom $right [expr {[row_y 0] + 2.37}]
+    rect m6 $left [expr {[row_y 9] - 2.37}] $right $top
+    rect m6 $left $bottom [expr {[column_x 0] + 2.37}] $top
+    rect m6 [expr {[column_x 9] - 2.37}] $bottom $right $top
+    rect m6 $left [expr {[row_y 8] - 2.37}] [expr {[column_x 2] + 2.37}] [expr {[row_y 8] + 2.37}]
+    rect m6 [expr {[column_x 1] - 2.37}] [row_y 8] [expr {[column_x 2] + 2.37}] [row_y 9]
+
+    # Tie both ring plates down to the vss rail through narrow tabs
+    # Narrow tabs keep the ring's bottom row under the 10 um wide-metal width.
+    foreach column {0 3 6 9} {
+        set x [column_x $column]
+        rect m5 [expr {$x - 1.0}] 0.4 [expr {$x + 1.0}] [expr {[row_y 0] - 3.0}]
+        rect m6 [expr {$x - 1.0}] 1.5 [expr {$x + 1.0}] [row_y 0]
+        rect via5 [expr {$x - 0.31}] 2.0 [expr {$x + 0.31}] 2.62
+        foreach offset {-0.5 0.5} {
+            set cut_x [expr {$x + $offset}]
+            rect via2 [expr {$cut_x - 0.3}] 0.6 [expr {$cut_x + 0.3}] 1.2
+            rect via3 [expr {$cut_x - 0.3}] 0.6 [expr {$cut_x + 0.3}] 1.2
+            rect via4 [expr {$cut_x - 0.3}] 0.6 [expr {$cut_x + 0.3}] 1.2
+        }
+    }
+
+    # Place the fixed capacitors as mirror images about the array centre
+    puts "trim_bank: placing the fixed capacitors"
+    set middle [expr {([row_y 0] + [row_y 9]) / 2.0}]
+    set fixed_p_y [expr {$middle + 0.5 + $fixed_half}]
+    set fixed_n_y [expr {$middle - 0.5 - $fixed_half}]
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim fixed_template w $fixed_side l $fixed_side doports 0
+    set fixed_cell [instance list celldef fixed_template]
+    select cell fixed_template
+    delete
+    place $fixed_cell CFp $fixed_x $fixed_p_y
+    place $fixed_cell CFn $fixed_x $fixed_n_y
+
+    # Bridge the fixed bottom plates to the ring
+    set fixed_right [expr {$fixed_x + $fixed_half}]
+    set ring_left [expr {[column_x 0] - 3.17}]
+    foreach y [list [expr {$fixed_p_y + 8.0}] [expr {$fixed_n_y - 8.0}]] {
+        rect m5 [expr {$fixed_right - 0.5}] [expr {$y - 1.0}] [expr {$ring_left + 0.5}] [expr {$y + 1.0}]
+    }
+
+    # Gather each side's top plates on TopMetal2 and drop onto its fixed plate
+    foreach {side row columns y_fixed} [list p 7 {1 4 5 8} $fixed_p_y n 2 {2 3 6 7} $fixed_n_y] {
+        set y [row_y $row]
+        rect m7 [expr {$fixed_x - 10.0}] [expr {$y - 1.2}] [expr {[column_x 8] + 1.2}] [expr {$y + 1.2}]
+        foreach column $columns {
+            set x [column_x $column]
+            rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        }
+        foreach offset {-8.0 -4.0 0.0 4.0 8.0} {
+            set x [expr {$fixed_x + $offset}]
+            rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        }
+    }
+    return [list $fixed_p_y $fixed_n_y]
+}
+
+# Draw the bottom-plate collectors and the ten switches
+proc layout::trim_bank::draw_switches {} {
+    variable switch_x
+    variable spine_x
+    variable rail_height
+
+    puts "trim_bank: placing the bit switches"
+    set sizes {0 {0.5 1} 1 {1.0 1} 2 {2.0 1} 3 {2.0 2} 4 {2.0 4}}
+    dict for {bit size} $sizes {
+        lassign $size width fingers
+        box 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_nmos switch_template_$bit w $width l 0.13 nf $fingers \
+            guard 0 topc 1 botc 0 viasrc 0 viadrn 100 viagate 0 doports 0
+        set cell [instance list celldef switch_template_$bit]
+        select cell switch_template_$bit
+        delete
+
+        # Finger positions of the generated device, source and drain alternate
+        set centre -0.095
+        set stripe_low [expr {$centre - $width / 2.0 + 0.07}]
+        set stripe_high [expr {$centre + $width / 2.0 - 0.07}]
+        set gate_low [expr {$centre + $width / 2.0 + 0.14}]
+        set gate_high [expr {$gate_low + 0.16}]
+        set drains {}
+        set sources {}
+        for {set j 0} {$j <= $fingers} {incr j} {
+            set x [expr {(-$fingers / 2.0 + $j) * 0.51}]
+            if {$j % 2 == 0} {lappend drains $x} else {lappend sources $x}
+        }
+        set gate_edge [expr {($fingers / 2.0 - 0.5) * 0.51 + 0.13}]
+
+        # Mirror the n switch so that both gates face each other
+        foreach side {p n} sign {1 -1} orientation {0 v} {
+            set net [net_index $side $bit]
+            set slot $net
+            set y [slot_y $slot]
+            place $cell MS${bit}$side $switch_x $y $orientation
+
+            # Join the drains on Metal3 and reach the collector
+            set bar_y [expr {$y + $sign * $centre}]
+            set pad_low [expr {$y + $sign * ($sign > 0 ? $stripe_low : $stripe_high)}]
+            set pad_high [expr {$y + $sign * ($sign > 0 ? $stripe_high : $stripe_low)}]
+            foreach x $drains {
+                set x [expr {$switch_x + $x}]
+
+                # Widen the drain pad, which is under the Metal2 area rule on the 0.5 um switch
+                rect m2 [expr {$x - 0.2}] $pad_low [expr {$x + 0.2}] $pad_high
+                rect via2 [expr {$x - 0.1}] [expr {$bar_y - 0.1}] [expr {$x + 0.1}] [expr {$bar_y + 0.1}]
+            }
+            set collector_x [collector $net]
+            rect m3 [expr {$collector_x - 0.15}] [expr {$bar_y - 0.15}] \
+                [expr {$switch_x + [lindex $drains end] + 0.15}] [expr {$bar_y + 0.15}]
+            rect via3 [expr {$collector_x - 0.1}] [expr {$bar_y - 0.1}] [expr {$collector_x + 0.1}] [expr {$bar_y + 0.1}]
+
+            # Run the collector over every track of its net
+            set low $bar_y
+            set high $bar_y
+            for {set row 1} {$row <= 8} {incr row} {
+                set track_y [expr {[row_y $row] + [track_offset $net]}]
+                if {$track_y < $low} {set low $track_y}
+                if {$track_y > $high} {set high $track_y}
+            }
+            rect m4 [expr {$collector_x - 0.15}] [expr {$low - 0.15}] [expr {$collector_x + 0.15}] [expr {$high + 0.15}]
+
+            # Tie the sources to a vss bar outside the gate side
+            if {$side eq "p"} {
+                set vss_y [expr {$bit == 0 ? $rail_height - 0.5 : [row_y [expr {2 * $bit - 1}]]}]
+                set stripe_end [expr {$y + $stripe_low}]
+            } else {
+                set vss_y [row_y [expr {2 * $bit + 1}]]
+                set stripe_end [expr {$y - $stripe_low}]
+            }
+            foreach x $sources {
+                set x [expr {$switch_x + $x}]
+                rect m1 [expr {$x - 0.13}] [expr {min($vss_y, $stripe_end)}] [expr {$x + 0.13}] [expr {max($vss_y, $stripe_end)}]
+            }
+            if {$bit > 0 || $side eq "n"} {
+                set first [expr {$switch_x + [lindex $sources 0] - 0.13}]
+                rect m1 $first [expr {$vss_y - 0.2}] $spine_x [expr {$vss_y + 0.2}]
+            }
+
+            # Join the gate contacts
+            if {$side eq "p"} {
+                rect m1 [expr {$switch_x - $gate_edge}] [expr {$y + $gate_low}] [expr {$switch_x + $gate_edge}] [expr {$y + $gate_high}]
+            } else {
+                rect m1 [expr {$switch_x - $gate_edge}] [expr {$y - $gate_high}] [expr {$switch_x + $gate_edge}] [expr {$y - $gate_low}]
+            }
+        }
+
+        # Run the shared gate between the two switches of the bit
+        set low [expr {[slot_y [expr {2 * $bit}]] + $gate_low}]
+        set high [expr {[slot_y [expr {2 * $bit + 1}]] - $gate_low}]
+        rect m1 [expr {$switch_x - 0.13}] $low [expr {$switch_x + 0.13}] $high
+        stack $switch_x [row_y [expr {2 * $bit}]] 1 3
+    }
+}
+
+# Draw the two inverters of each bit between the substrate spine and the n-well tie
+proc layout::trim_bank::draw_inverters {} {
+    variable switch_x
+    variable spine_x
+    variable nmos_x
+    variable pmos_x
+    variable tie_x
+    variable right_edge
+
+    puts "trim_bank: placing the bit inverters"
+    foreach {name generator width} {nmos sg13g2::sg13_lv_nmos 0.3 pmos sg13g2::sg13_lv_pmos 0.6} {
+        box 0 0 0 0
+        magic::gencell $generator ${name}_template w $width l 0.13 nf 1 guard 0 \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+        set cells($name) [instance list celldef ${name}_template]
+        select cell ${name}_template
+        delete
+    }
+
+    # Output and input via columns between the two devices
+    set output_x [expr {$nmos_x + 1.0}]
+    set middle_x [expr {$nmos_x + 1.8}]
+    set input_x [expr {$nmos_x + 2.6}]
+
+    for {set bit 0} {$bit < 5} {incr bit} {
+        foreach stage {buffer input} slot [list [expr {2 * $bit}] [expr {2 * $bit + 1}]] {
+            set y [slot_y $slot]
+            set prefix [expr {$stage eq "input" ? "MI" : "MB"}]
+
+            # Flip the nmos so that its source faces the substrate spine
+            # The pmos sits 0.15 um lower so that both gate contacts line up.
+            place $cells(nmos) ${prefix}N$bit $nmos_x $y h
+            place $cells(pmos) ${prefix}P$bit $pmos_x [expr {$y - 0.15}]
+
+            # Join the drains and the gates
+            rect m1 [expr {$nmos_x + 0.125}] [expr {$y - 0.175}] [expr {$pmos_x - 0.125}] [expr {$y - 0.015}]
+            rect m1 [expr {$nmos_x - 0.13}] [expr {$y + 0.195}] [expr {$pmos_x + 0.13}] [expr {$y + 0.355}]
+
+            # Tie the sources to the spines
+            rect m1 $spine_x [expr {$y - 0.175}] [expr {$nmos_x - 0.125}] [expr {$y - 0.015}]
+            rect m1 [expr {$pmos_x + 0.125}] [expr {$y - 0.175}] $tie_x [expr {$y - 0.015}]
+
+            if {$stage eq "buffer"} {
+                # Take the switch gate up to the even row and over to the switches
+                set row_centre [row_y [expr {2 * $bit}]]
+                rect m1 [expr {$output_x - 0.2}] [expr {$y - 0.415}] [expr {$output_x + 0.2}] [expr {$y - 0.015}]
+                stack $output_x [expr {$y - 0.215}] 1 3
+                rect m3 [expr {$output_x - 0.15}] [expr {$y - 0.215}] [expr {$output_x + 0.15}] [expr {$row_centre + 0.15}]
+                rect m3 [expr {$switch_x - 0.15}] [expr {$row_centre - 0.15}] [expr {$output_x + 0.15}] [expr {$row_centre + 0.15}]
+
+                # Land the inverted bit on the buffer gate
+                rect m1 [expr {$middle_x - 0.2}] [expr {$y + 0.195}] [expr {$middle_x + 0.2}] [expr {$y + 0.595}]
+                stack $middle_x [expr {$y + 0.395}] 1 3
+            } else {
+                # Drop the inverted bit to the buffer below
+                set below [slot_y [expr {2 * $bit}]]
+                rect m1 [expr {$middle_x - 0.2}] [expr {$y - 0.415}] [expr {$middle_x + 0.2}] [expr {$y - 0.015}]
+                stack $middle_x [expr {$y - 0.215}] 1 3
+                rect m3 [expr {$middle_x - 0.15}] [expr {$below + 0.395}] [expr {$middle_x + 0.15}] [expr {$y - 0.215}]
+
+                # Bring the trim bit in from the right edge
+                rect m1 [expr {$input_x - 0.2}] [expr {$y + 0.195}] [expr {$input_x + 0.2}] [expr {$y + 0.595}]
+                stack $input_x [expr {$y + 0.395}] 1 3
+                pin t$bit m3 [expr {$input_x - 0.15}] [expr {$y + 0.245}] $right_edge [expr {$y + 0.545}] [expr {3 + $bit}]
+            }
+        }
+    }
+}
+
+# Draw the substrate spine, the n-well with its tie, and the rails
+proc layout::trim_bank::draw_supplies {} {
+    variable spine_x
+    variable pmos_x
+    variable tie_x
+    variable right_edge
+    variable rail_height
+    variable top_rail_y
+
+    puts "trim_bank: drawing the supplies"
+
+    # Substrate spine from the vss rail to the top vss bar
+    set spine_top [expr {[row_y 9] + 0.2}]
+    rect psd [expr {$spine_x - 0.37}] 0.33 [expr {$spine_x + 0.37}] [expr {$spine_top + 0.07}]
+    rect psc [expr {$spine_x - 0.3}] 0.4 [expr {$spine_x + 0.3}] $spine_top
+    rect m1 [expr {$spine_x - 0.3}] 0.4 [expr {$spine_x + 0.3}] $spine_top
+
+    # N-well over the pmos column with its tie strip up to the vdd rail
+    set well_low [expr {[slot_y 0] - 1.2}]
+    set well_high [expr {[slot_y 9] + 1.2}]
+    rect nwell [expr {$pmos_x - 0.8}] $well_low [expr {$tie_x + 0.8}] $well_high
+    set tie_low [expr {$rail_height + 0.5}]
+    rect nsd [expr {$tie_x - 0.37}] [expr {$tie_low - 0.07}] [expr {$tie_x + 0.37}] [expr {$well_high - 0.43}]
+    rect nsc [expr {$tie_x - 0.3}] $tie_low [expr {$tie_x + 0.3}] [expr {$well_high - 0.5}]
+    rect m1 [expr {$tie_x - 0.3}] $tie_low [expr {$tie_x + 0.3}] [expr {$top_rail_y + 0.5}]
+
+    # Rails on Metal1 and Metal2 along the bottom and top edges
+    # The cuts stop short of the outer edge, which carries the labels on bare Metal1.
+    set top_edge [expr {$top_rail_y + $rail_height}]
+    foreach layer {m1 m2} {
+        rect $layer 0 0 $right_edge $rail_height
+        rect $layer 0 $top_rail_y $right_edge $top_edge
+    }
+    rect via1 0.2 0.4 [expr {$right_edge - 0.2}] [expr {$rail_height - 0.2}]
+    rect via1 0.2 [expr {$top_rail_y + 0.2}] [expr {$right_edge - 0.2}] [expr {$top_edge - 0.4}]
+    pin vss m1 0 0 $right_edge 0.3 9
+    pin vdd m1 0 [expr {$top_edge - 0.3}] $right_edge $top_edge 8
+}
+
+proc layout::draw_trim_bank {} {
+    load trim_bank
+
+    # Clear a copy read back from disk so that nothing stale survives
+    select top cell
+    select area
+    delete
+    puts "trim_bank: drawing in cell trim_bank"
+
+    lassign [trim_bank::draw_capacitors] fixed_p_y fixed_n_y
+    trim_bank::draw_switches
+    trim_bank::draw_inverters
+    trim_bank::draw_supplies
+
+    # Pin the outputs on TopMetal1 straps at the left edge, mirror images
+    set strap_end [expr {$trim_bank::fixed_x - $trim_bank::fixed_half + 1.8}]
+    trim_bank::pin outp m6 0 [expr {$fixed_p_y - 1.5}] $strap_end [expr {$fixed_p_y + 1.5}] 1
+    trim_bank::pin outn m6 0 [expr {$fixed_n_y - 1.5}] $strap_end [expr {$fixed_n_y + 1.5}] 2
+
+    select top cell
+    puts "trim_bank: bounding box [box values]"
+}
