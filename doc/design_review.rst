@@ -72,20 +72,92 @@ The transconductor later gained a cross-coupled NMOS pair on its outputs, becaus
    * - X1
      - The cross-coupled pair leaves a small net node conductance whose sign follows supply and temperature. At tt the integrator gain moves from -49 at 27 C and 1.2 V to +54 at 85 C and 1.08 V, which moves Q and takes about 2.1% of the 5% held-corner budget. Together with the reference current's supply dependence (+9% from 1.08 to 1.32 V) the held corner reads 5.08% at tt, 85 C, 1.08 V.
      - serious
-     - open. Wider loads, controlled loads at L = 2 um, and fixed loads and the PMOS mirror at L = 4 um each left the supply sensitivity of f-3dB near 3.3% (see the design failures). The fix must hold 1/A within about 0.02 over supply and temperature.
+     - Fixed in the second round (case C3 below): the pair is gone, cascodes keep the node conductance positive, and the reference no longer follows supply.
      - held_accuracy row (trim bench at 1.08 and 1.32 V, -20 and 85 C)
    * - X2
      - At the crossing ff, bcs, -20 C, 1.32 V the integrator gain is -23.5, and the passband gain reads +0.36 dB, +0.39 dB worst of 20 mismatch samples, against the 0.5 dB row.
      - minor
-     - open, with X1. The crossing is listed for the outside-CI runs, which are not built yet.
-     - passband_gain row; the crossing runs are pending
+     - Superseded by the second round, whose worst crossing is case H1.
+     - passband_gain row; the crossing runs in the crossings record
    * - X3
      - The cross-coupled tail carries 2.8 uA at tt, not the 4.7 uA first written, because it mirrors vbn in weak inversion from a finger of another width.
      - minor
-     - The device table states the measured current. HD3 at slow is -45.9 dBc with it, against the -40 dBc row.
+     - The device table stated the measured current. The pair is gone since the second round.
      - linearity row at slow
    * - X4
      - A lone integrator with no differential feedback finds a latched operating point under mismatch at ff, -20 C, 1.32 V (16 of 20 samples). In the filter and in the fixture's next stage the node is damped, and power-up, a 1 Vpp overload and a supply step all recovered.
      - minor
-     - Any bench of a lone integrator damps its node with a crossed transconductor. The model's block runs and the integrator's own configuration must do the same.
-     - open: the model and the integrator configuration are not built yet
+     - Any bench of a lone integrator damps its node with a crossed transconductor. The integrator's own configuration does, and the model's block runs must do the same.
+     - damped bench of the integrator configuration; the model is not built yet
+
+Second round
+------------
+
+The plan as built, the next two steps of work and the landed circuit were read once more, hunting faults between the parts: what breaks when the integrator is drawn and extracted in place, and where the model can leave the transistors. Cases C1 to C4 repair the first circuit, and S10, S11 and S14 are the findings of that reading. The redesign of the transconductor and the reference that C3 brought was then reviewed on its own, by reading, hand calculation and scratch simulations of the schematic, and its cases are H1 to H4. Figures marked extracted are from signoff sim of biquad.toml with the integrator extracted in place, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The transconductor, cmfb and bias schematics were columns of devices joined by net labels, which no reader can follow as a circuit, and the layout is checked against them.
+     - serious
+     - All four leaf sheets are drawn by hand with wires, supplies on top and bottom and each device's reason beside it. The netlists before and after the redraw were compared device by device and were equal.
+     - LVS of the integrator configuration against these sheets
+   * - C2
+     - MXT mirrored MN1's single 25 um finger in weak inversion, so its current (2.8 uA where its size said 4.7 uA) was no defined ratio of the reference.
+     - serious
+     - Every NMOS on vbn uses 5 um by 2 um fingers and every PMOS on vbp 9.6 um by 4 um fingers, and each differs only in its number of fingers.
+     - passband_gain, function_corners and held_accuracy at every corner
+   * - C3
+     - The held corner read 5.08% at tt, 85 C, 1.08 V against 5%. Its drift was almost wholly Q, set by the node conductance that the cross-coupled pair left, plus the reference current's 9% rise over supply.
+     - serious
+     - Cascoded input pairs biased from the midpoint of R_s, no cross-coupled pair, loads at L = 4 um, R_s in 20 short segments with a negative temperature slope, and a cascode on the reference's MN2 (see the design failures).
+     - held_accuracy row, extracted (1.08% worst at tt, trim bench)
+   * - C4
+     - The crossings of the specification's ranges had never been run, and the passband gain at ff, -20 C, 1.32 V had read +0.36 dB outside CI.
+     - minor
+     - make crossings runs each block's shortest bench at five crossings, and the crossings record keeps every figure with its command.
+     - crossings record
+   * - S10
+     - The trim bench included signoff's netlist and then spice/integrator.spice, so once the integrator was drawn ngspice would take the schematic definition and the trim rows would report it as extracted. The mismatch tool would stop on a subcircuit defined twice.
+     - serious
+     - No deck or command bench includes spice/integrator.spice. Each command bench lists the integrator in its cell.
+     - integrator_extracted row (854 extracted capacitors in the netlist that the trim search simulated) and the trim test suite (a netlist that defines the integrator twice fails)
+   * - S11
+     - The headroom print probed devices by their schematic names inside the integrator, which the flat extracted netlist renumbers, and the failed let would void eight decks at every corner.
+     - serious
+     - The print reads node voltages in the drawn integrator and device quantities only in the bias cell. The offset bench runs its own op.
+     - every deck that includes the headroom print, in signoff run of biquad.toml
+   * - S14
+     - A whole number of MN1's 25 um fingers would have given MXT at least 13.9 uA, five times its tuned current, and a passband gain near +1.5 dB.
+     - serious
+     - One unit finger for every device on vbn (case C2).
+     - passband_gain at every corner
+   * - H1
+     - The cascoded node still has a positive conductance that doubles from 1.32 to 1.08 V, and at ff, 85 C, 1.08 V the cascode is starved (124 mV of Vds at rest, under its Vdsat). The passband gain there reads -0.57 dB with bcs passives and -0.53 dB with wcs, against the 0.5 dB row, while the CI corners read -0.27 to -0.39 dB.
+     - serious
+     - Proposed: about 3% more G in the input transconductors G1 and G3 than in G2 and GQ (R_s segments 0.52 um wide), which moved the gain to +0.04 to -0.32 dB over five process corners in a scratch run. Not built yet.
+     - open: the crossings record and the pending list
+   * - H2
+     - The R_s segments are at the kit's minimum length, so the planned fault that halves R_s's length would draw an Rppd.e violation, and half length gives 0.68 R_s because the contacts carry 140 of each segment's 397 Ohm.
+     - serious
+     - The resistor fault halves the number of segments instead (10, midpoint after 5), which gives half R_s and f-3dB near 16 MHz.
+     - open: the resistor fault is not built yet
+   * - H3
+     - The output common mode at 1.08 V reads 18 mV at ff, 85 C without mismatch and 27 mV worst of 30 samples, and 33 mV at ff with wcs passives, over the 30 mV design budget but inside the 50 mV row.
+     - minor
+     - None in the circuit. The figures are recorded in the design failures and the crossings record.
+     - cm_low_supply at every corner
+   * - H4
+     - MQ, which feeds the cascode bias, leaves saturation at ss, bcs, 85 C, 1.08 V (Vsd 0.198 V against Vdsat 0.217 V), so its current falls 4.7% and the input pair's Vds falls 8 mV.
+     - minor
+     - None: the input pair keeps about 0.15 V there. The bias drop over RQ is about 0.16 V.
+     - pair_vds_mv in the headroom print of every deck at 1.08 V
+
+Checked without a fault in the redesign: the held drift at both extra passive crossings (-1.7% to +0.9%), start-up in every case (5.3 us at most), the start-up device once running (7.5 pA), no second stable state of the reference or the cascode bias, the common-mode loop's margin (62 to 85 degrees), HD3 (-53.9 dBc at slow, -45.4 dBc at the worst crossing), the offset sigma (2.65 to 2.86 mV), the current injected into R_s's midpoint (about 0.1 mV of offset, common-mode noise), and the mismatch tool's agreement (2.6 to 3.5%).

@@ -1,8 +1,10 @@
 # Common-mode feedback amplifier layout
 
-namespace eval layout {}
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 namespace eval layout::cmfb {
+    namespace import ::layout::rows::*
+
     # Device sizes, one finger each
     variable pair_w 3.75      ;# each pair ABBA in one 4-finger diffusion
     variable pair_l 0.5
@@ -19,120 +21,6 @@ namespace eval layout::cmfb {
     variable top 31.9
 }
 
-# Paint one rectangle
-proc layout::cmfb::rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# Drop a Via2 at a point
-proc layout::cmfb::via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Draw a horizontal Metal3 track
-proc layout::cmfb::track {y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect metal3 [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-# Place a kit device with its cell origin at a point
-# A generated cell is made once for each parameter set and reused, also
-# when another block of the same session made it first.
-proc layout::cmfb::place {name device x y orient args} {
-    set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
-    set cell ${device}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $cell] eq "0"} {
-        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    }
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [format %.3f $x] [format %.3f $y]
-    }
-    identify $name
-    select clear
-}
-
-# Place a MOS row segment by the centre of its diffusion
-# The generator centres the whole device with its gate contacts, so a
-# device with a contact on one side only sits 0.095 um off its diffusion.
-proc layout::cmfb::mos {name device x y w l nf gates orient args} {
-    switch $gates {
-        top    {set shift 0.095;  set contacts {topc 1 botc 0}}
-        bottom {set shift -0.095; set contacts {topc 0 botc 1}}
-        both   {set shift 0.0;    set contacts {topc 1 botc 1}}
-    }
-    place $name $device $x [expr {$y + $shift}] $orient w $w l $l nf $nf \
-        guard 0 {*}$contacts {*}$args
-}
-
-# Return the x of stripe k of a segment centred at x
-proc layout::cmfb::stripe {x nf l k} {
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
-}
-
-# Return the half width of a segment's diffusion
-proc layout::cmfb::half {nf l} {
-    expr {$nf * ($l + 0.38) / 2.0 + 0.15}
-}
-
-# Return the Via1 coverage that keeps a stripe's Metal2 clear of the gate bar
-proc layout::cmfb::coverage {w} {
-    expr {int(100.0 * (1.0 - 0.2 / ($w - 0.15)))}
-}
-
-# Blanket a dummy with Metal1 so that its gate, source and drain share one net
-proc layout::cmfb::blanket {x y l w {below ""} {above ""}} {
-    set h [half 1 $l]
-    set y1 [expr {$y - $w / 2.0 - 0.4}]
-    set y2 [expr {$y + $w / 2.0 + 0.4}]
-    if {$below ne ""} {set y1 $below}
-    if {$above ne ""} {set y2 $above}
-    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Draw a tap strip under Metal1
-proc layout::cmfb::tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set contact psc; set implant psd
-    } else {
-        set contact nsc; set implant nsd
-    }
-    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
-}
-
-# Label a Metal3 pin square at one edge
-proc layout::cmfb::pin {name side y1 y2} {
-    variable edge
-    if {$side eq "left"} {
-        set x1 [expr {-$edge}]; set x2 [expr {1.0 - $edge}]
-    } else {
-        set x1 [expr {$edge - 1.0}]; set x2 $edge
-    }
-    rect metal3 $x1 $y1 $x2 $y2
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    label $name c metal3
-    select area label
-    port make
-    select clear
-}
-
-# Label a supply rail on Metal2
-proc layout::cmfb::rail {name y1 y2} {
-    variable edge
-    rect metal1 -$edge $y1 $edge $y2
-    rect metal2 -$edge $y1 $edge $y2
-    rect via1 [expr {0.3 - $edge}] [expr {$y1 + 0.4}] [expr {$edge - 0.3}] [expr {$y2 - 0.4}]
-    box values -$edge $y1 $edge $y2
-    label $name c metal2
-    select area label
-    port make
-    select clear
-}
-
 proc layout::draw_cmfb {} {
     cmfb::draw
 }
@@ -144,21 +32,9 @@ proc layout::cmfb::draw {} {
     }
 
     puts "cmfb: drawing"
-    load cmfb -force
-    units microns
-    snap internal
+    start_cell cmfb $edge $top
 
-    # Clear what an earlier call drew
-    box values -1000 -1000 1000 1000
-    select area
-    delete
-    select clear
-
-    # Draw the rails, taps and n-well
-    rail vss 0.0 2.0
-    rail vdd [expr {$top - 2.0}] $top
-    tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] 1.0
-    tap n [expr {0.5 - $edge}] [expr {$edge - 0.5}] [expr {$top - 1.0}]
+    # Draw the middle taps and the n-well
     set tap_middle 9.35
     tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_middle
     rect nwell -$edge 16.0 $edge $top
@@ -205,7 +81,7 @@ proc layout::cmfb::draw {} {
     track $y_ta [expr {$x_ta - 0.2}] [expr {$x_end + 0.15}]
     track $y_tb [expr {0.15 - $x_end}] [expr {$x_tb + 0.2}]
     track $y_vbn -$edge $edge
-    pin vbn left $y_vbn [expr {$y_vbn + 1.0}]
+    pin $edge vbn left $y_vbn [expr {$y_vbn + 1.0}]
     rect metal3 [expr {$edge - 1.0}] $y_vbn $edge [expr {$y_vbn + 1.0}]
 
     # Place the differential pairs
@@ -252,9 +128,9 @@ proc layout::cmfb::draw {} {
     track $y_gate_high -$edge [expr {-$x_inner}]
     track $y_gate_high $x_inner $edge
     track $y_gate_low -$edge $edge
-    pin outp left [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
-    pin outn right [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
-    pin vcm left [expr {$y_gate_low - 0.85}] [expr {$y_gate_low + 0.15}]
+    pin $edge outp left [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
+    pin $edge outn right [expr {$y_gate_high - 0.15}] [expr {$y_gate_high + 0.85}]
+    pin $edge vcm left [expr {$y_gate_low - 0.85}] [expr {$y_gate_low + 0.15}]
     rect metal3 [expr {$edge - 1.0}] [expr {$y_gate_low - 0.85}] $edge [expr {$y_gate_low + 0.15}]
 
     # Place the diode loads side by side
@@ -289,7 +165,7 @@ proc layout::cmfb::draw {} {
     set x_bar [expr {$x_diode - $diode_half + 0.15}]
     track $y_bar [expr {$x_da - 0.2}] [expr {-$x_bar}]
     track $y_bar $x_bar $edge
-    pin cmc right [expr {$y_bar - 0.15}] [expr {$y_bar + 0.85}]
+    pin $edge cmc right [expr {$y_bar - 0.15}] [expr {$y_bar + 0.85}]
 
     # Join each net's tracks in its channel column
     puts "cmfb: channels"

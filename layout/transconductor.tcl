@@ -1,8 +1,10 @@
 # Transconductor layout
 
-namespace eval layout {}
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 namespace eval layout::transconductor {
+    namespace import ::layout::rows::*
+
     # Device sizes, one finger each
     variable pair_w 3.75      ;# 8 fingers a side, cross-quad of 2-finger segments
     variable pair_l 0.5
@@ -31,152 +33,29 @@ namespace eval layout::transconductor {
     variable top 49.25
 }
 
-# Paint one rectangle
-proc layout::transconductor::rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-# Drop a Via2 at a point
-proc layout::transconductor::via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Draw a horizontal Metal3 track
-proc layout::transconductor::track {y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect metal3 [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-# Place a kit device with its cell origin at a point
-# A generated cell is made once for each parameter set and reused, also
-# when another block of the same session made it first.
-proc layout::transconductor::place {name device x y orient args} {
-    set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$args]]
-    set cell ${device}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $cell] eq "0"} {
-        set cell [magic::gencell_makecell sg13g2::$device {*}$args]
-    }
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [format %.3f $x] [format %.3f $y]
-    }
-    identify $name
-    select clear
-}
-
-# Place a MOS row segment by the centre of its diffusion
-# The generator centres the whole device with its gate contacts, so a
-# device with a contact on one side only sits 0.095 um off its diffusion.
-proc layout::transconductor::mos {name device x y w l nf gates orient args} {
-    switch $gates {
-        top    {set shift 0.095;  set contacts {topc 1 botc 0}}
-        bottom {set shift -0.095; set contacts {topc 0 botc 1}}
-        both   {set shift 0.0;    set contacts {topc 1 botc 1}}
-    }
-    place $name $device $x [expr {$y + $shift}] $orient w $w l $l nf $nf \
-        guard 0 {*}$contacts {*}$args
-}
-
-# Return the x of stripe k of a segment centred at x
-proc layout::transconductor::stripe {x nf l k} {
-    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
-}
-
-# Return the half width of a segment's diffusion
-proc layout::transconductor::half {nf l} {
-    expr {$nf * ($l + 0.38) / 2.0 + 0.15}
-}
-
-# Return the Via1 coverage that keeps a stripe's Metal2 clear of the gate bar
-proc layout::transconductor::coverage {w} {
-    expr {int(100.0 * (1.0 - 0.2 / ($w - 0.15)))}
-}
-
 # Widen a resistor head's Metal2 pad to the minimum area
 proc layout::transconductor::pad {x y} {
     rect metal2 [expr {$x - 0.185}] [expr {$y - 0.25}] [expr {$x + 0.185}] [expr {$y + 0.25}]
 }
 
-# Blanket a dummy with Metal1 so that its gate, source and drain share one net
-proc layout::transconductor::blanket {x y l w {below ""} {above ""}} {
-    set h [half 1 $l]
-    set y1 [expr {$y - $w / 2.0 - 0.4}]
-    set y2 [expr {$y + $w / 2.0 + 0.4}]
-    if {$below ne ""} {set y1 $below}
-    if {$above ne ""} {set y2 $above}
-    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+proc layout::draw_transconductor {{cell transconductor} {segment_width ""}} {
+    transconductor::draw $cell $segment_width
 }
 
-# Draw a tap strip under Metal1
-proc layout::transconductor::tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set contact psc; set implant psd
-    } else {
-        set contact nsc; set implant nsd
-    }
-    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
-}
-
-# Label a Metal3 pin square at one edge
-proc layout::transconductor::pin {name side y1 y2} {
-    variable edge
-    if {$side eq "left"} {
-        set x1 [expr {-$edge}]; set x2 [expr {1.0 - $edge}]
-    } else {
-        set x1 [expr {$edge - 1.0}]; set x2 $edge
-    }
-    rect metal3 $x1 $y1 $x2 $y2
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    label $name c metal3
-    select area label
-    port make
-    select clear
-}
-
-# Label a supply rail on Metal2
-proc layout::transconductor::rail {name y1 y2} {
-    variable edge
-    rect metal1 -$edge $y1 $edge $y2
-    rect metal2 -$edge $y1 $edge $y2
-    rect via1 [expr {0.3 - $edge}] [expr {$y1 + 0.4}] [expr {$edge - 0.3}] [expr {$y2 - 0.4}]
-    box values -$edge $y1 $edge $y2
-    label $name c metal2
-    select area label
-    port make
-    select clear
-}
-
-proc layout::draw_transconductor {} {
-    transconductor::draw
-}
-
-proc layout::transconductor::draw {} {
+proc layout::transconductor::draw {cell segment_width} {
     foreach name {pair_w pair_l cascode_w cascode_l tail_w tail_l tail_fingers
             load_w load_l load_fingers control_w control_l diode_w diode_l
             rs_w rs_l rs_segments rs_pitch rq_w rq_l gap edge top} {
         variable $name
     }
+    if {$segment_width ne ""} {
+        set rs_w $segment_width
+    }
 
-    puts "transconductor: drawing"
-    load transconductor -force
-    units microns
-    snap internal
+    puts "transconductor: drawing $cell"
+    start_cell $cell $edge $top
 
-    # Clear what an earlier call drew
-    box values -1000 -1000 1000 1000
-    select area
-    delete
-    select clear
-
-    # Draw the rails, taps and n-well
-    rail vss 0.0 2.0
-    rail vdd [expr {$top - 2.0}] $top
-    tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] 1.0
-    tap n [expr {0.5 - $edge}] [expr {$edge - 0.5}] [expr {$top - 1.0}]
+    # Draw the middle taps and the n-well
     set tap_middle 9.35
     set tap_upper 32.5
     tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_middle
@@ -239,7 +118,7 @@ proc layout::transconductor::draw {} {
     track $y_sp [expr {$x_sp - 0.2}] [expr {$tail_right + 0.15}]
     track $y_sn [expr {$tail_left - 0.15}] [expr {$x_sn + 0.2}]
     track $y_vbn -$edge $edge
-    pin vbn left $y_vbn [expr {$y_vbn + 1.0}]
+    pin $edge vbn left $y_vbn [expr {$y_vbn + 1.0}]
     rect metal3 [expr {$edge - 1.0}] $y_vbn $edge [expr {$y_vbn + 1.0}]
 
     # Place R_s as a row of short segments across the centre line
@@ -348,8 +227,8 @@ proc layout::transconductor::draw {} {
     track $y_inp -$edge [expr {$x_outer + 1.0}] 0.9
     track $y_inn_low -2.0 [expr {$x_inn + 0.2}]
     track $y_inn_high [expr {-$x_outer - 1.0}] $edge
-    pin inp left [expr {$y_inp - 0.5}] [expr {$y_inp + 0.5}]
-    pin inn right [expr {$y_inn_high - 0.5}] [expr {$y_inn_high + 0.5}]
+    pin $edge inp left [expr {$y_inp - 0.5}] [expr {$y_inp + 0.5}]
+    pin $edge inn right [expr {$y_inn_high - 0.5}] [expr {$y_inn_high + 0.5}]
 
     # Place the cascodes
     # Segments run A B A B from the left with A = MK1 (outn) and B = MK2
@@ -410,8 +289,8 @@ proc layout::transconductor::draw {} {
 
     # Set the output pins where both columns come out the same length
     set y_out [expr {$y_cas - 0.9}]
-    pin outn left [expr {$y_out - 0.5}] [expr {$y_out + 0.5}]
-    pin outp right [expr {$y_out - 0.5}] [expr {$y_out + 0.5}]
+    pin $edge outn left [expr {$y_out - 0.5}] [expr {$y_out + 0.5}]
+    pin $edge outp right [expr {$y_out - 0.5}] [expr {$y_out + 0.5}]
 
     # Tie the inner dummies to the upper tap strip
     foreach side {-1 1} {
@@ -481,9 +360,9 @@ proc layout::transconductor::draw {} {
     track $y_load_outp $load_left [expr {$x_outp + 0.2}]
     track $y_vbp -$edge $edge
     track $y_cmc -$edge $edge
-    pin vbp left [expr {$y_vbp - 0.15}] [expr {$y_vbp + 0.85}]
+    pin $edge vbp left [expr {$y_vbp - 0.15}] [expr {$y_vbp + 0.85}]
     rect metal3 [expr {$edge - 1.0}] [expr {$y_vbp - 0.15}] $edge [expr {$y_vbp + 0.85}]
-    pin cmc left [expr {$y_cmc - 0.85}] [expr {$y_cmc + 0.15}]
+    pin $edge cmc left [expr {$y_cmc - 0.85}] [expr {$y_cmc + 0.15}]
     rect metal3 [expr {$edge - 1.0}] [expr {$y_cmc - 0.85}] $edge [expr {$y_cmc + 0.15}]
 
     # Place the cascode bias source beyond the right dummy

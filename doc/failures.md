@@ -69,8 +69,16 @@ With the cascode on MN2, the reference took 9.5 us to reach half its current at 
 
 ## Cascoded loads' common mode
 
-With the fixed loads at 17 unit fingers the output common mode sat 28 to 43 mV above vcm at 1.08 V without mismatch, because the cascode bias branch takes its current out of the tails and the longer loads carry more of the current. The fixed loads have 15 unit fingers, and the offset is 3 to 18 mV.
+With the fixed loads at 17 unit fingers the output common mode sat 28 to 43 mV above vcm at 1.08 V without mismatch, because the cascode bias branch takes its current out of the tails and the longer loads carry more of the current. The fixed loads have 15 unit fingers, and the error is 3 to 18 mV without mismatch, 27 mV worst of 30 samples at ff, 85 C (the review's case H3).
 
 ## Common-mode loop margin with long controlled loads
 
 Controlled loads and cmfb diodes at L = 4 um, tried to cut the node conductance further, dropped the common-mode loop's phase margin to 31 degrees at tt (stability bench), because the cmc node grew to several picofarads. They stay at L = 2 um, where the margin is 66 to 82 degrees.
+
+## Trim range lost to the extracted bank
+
+With the integrator extracted in place, code 0 at the slow corner reached only 9.71 MHz and the corner at tt, code 12 fell from 10.17 to 9.28 MHz (acq scratch bench on biquad.toml, extracted). The extraction puts 16 to 148 fF on each bit's bottom plate, much of it between the interleaved p and n tracks under the array, so a switched-off group still adds its units in series with that capacitance, about 270 fF a side at code 0 where the schematic counted 12 fF. The outputs also carry about 150 fF more wiring than the 30 fF estimated. C_f was cut from 1.16 to 0.85 pF and the Q capacitor raised from 445 to 665 fF, which puts code 0 at slow at 10.97 MHz, code 31 at fast at 9.13 MHz and Q at 0.708 at tt, code 12. Q still moves from 0.73 at code 0 to 0.69 at code 31, because the second bank on V1 stays schematic and lacks those bottom-plate loads.
+
+## Singular matrix on the extracted resistors
+
+Every deck that ran an explicit op on the extracted filter printed a singular-matrix warning at a node between two R_s segments, and the trim search, which treats that warning as a failure, stopped. Magic extracts each rppd body as a node of its own that carries only coupling capacitance, so the DC matrix has about forty floating nodes. The filter's configuration sets rshunt=1e12, which ties every node to ground through 1 TOhm; the ac bench's gain and corner were unchanged to five digits.
