@@ -13,14 +13,21 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 all: netlists layout benches ranking
 
-netlists: $(NETLISTS) build/netlist/integrator.spice
+netlists: $(NETLISTS) build/netlist/transconductor_in.spice build/netlist/integrator.spice
+
+# The input transconductors G1 and G3 are the transconductor sheet with R_s
+# segments 0.52 um wide, which gives them 3% more G than G2 and GQ
+build/netlist/transconductor_in.spice: build/netlist/transconductor.spice
+	sed -e 's/^\.subckt transconductor /.subckt transconductor_in /' \
+	    -e '/^XRS[0-9]* /s/ w=0\.5u / w=0.52u /' $< > $@
+	@test "$$(grep -c '^XRS[0-9]* .* w=0.52u ' $@)" = 20 || { echo "no 20 R_s segments widened in $@" >&2; rm -f $@; exit 1; }
 
 # The drawn integrator's schematic for LVS: its level and its leaf cells
 # without the estimated wire loads, which the layout replaces
-build/netlist/integrator.spice: spice/integrator.spice $(NETLISTS)
+build/netlist/integrator.spice: spice/integrator.spice $(NETLISTS) build/netlist/transconductor_in.spice
 	@mkdir -p $(@D)
-	cat build/netlist/transconductor.spice build/netlist/cmfb.spice build/netlist/trim_bank.spice $< \
-	    | grep -v '^Cw_' > $@
+	cat build/netlist/transconductor.spice build/netlist/transconductor_in.spice build/netlist/cmfb.spice \
+	    build/netlist/trim_bank.spice $< | grep -v '^Cw_' > $@
 
 # Draw the integrator in Magic and add the resistor blocking layer
 layout: build/gds/integrator.gds

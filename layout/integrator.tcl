@@ -16,6 +16,9 @@ namespace eval layout::integrator {
     # Gap between the bank's pin edge and the first transconductor
     variable bank_gap 10.0
 
+    # R_s segment width of the input transconductor, 3% more G
+    variable input_segment_width 0.52
+
     # Port order of the schematic's .subckt line
     variable ports {ina_p ina_n inb_p inb_n outp outn vcm vbn vbp cmc_out cmc_in
         t0 t1 t2 t3 t4 vdd vss}
@@ -145,12 +148,14 @@ proc layout::draw_integrator {} {
 }
 
 proc layout::integrator::draw {} {
-    foreach name {trunk_width trunk_pitch trunk_clear supply_width stub_reach bank_gap} {
+    foreach name {trunk_width trunk_pitch trunk_clear supply_width stub_reach bank_gap
+            input_segment_width} {
         variable $name
     }
 
-    # Draw the blocks
+    # Draw the blocks, the input transconductor with wider R_s segments
     layout::draw_transconductor
+    layout::draw_transconductor transconductor_in $input_segment_width
     layout::draw_cmfb
     layout::draw_trim_bank
 
@@ -169,7 +174,7 @@ proc layout::integrator::draw {} {
     # Transconductors and cmfb above it, rails abutting
     # xgmb is flipped so its vdd rail meets xgma's, and the cmfb is mirrored
     # so that its outp pin faces the transconductors' outp side.
-    set gma [place transconductor xgma 0 0 [expr {$bank_top + $bank_gap}]]
+    set gma [place transconductor_in xgma 0 0 [expr {$bank_top + $bank_gap}]]
     set gmb [place transconductor xgmb v 0 [lindex $gma 3]]
     set cmfb [place cmfb xcmfb h 0 [lindex $gmb 3]]
     set column_right [lindex $gma 2]

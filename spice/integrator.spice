@@ -3,8 +3,8 @@
 .subckt integrator ina_p ina_n inb_p inb_n outp outn vcm vbn vbp cmc_out cmc_in
 + t0 t1 t2 t3 t4 vdd vss
 
-* Two transconductors into one node
-xgma ina_p ina_n outp outn cmc_in vbn vbp vdd vss transconductor
+* Two transconductors into one node, the input one 3% stronger
+xgma ina_p ina_n outp outn cmc_in vbn vbp vdd vss transconductor_in
 xgmb inb_p inb_n outp outn cmc_in vbn vbp vdd vss transconductor
 
 * Common-mode loop, closed one level up
@@ -12,9 +12,4 @@ xcmfb outp outn vcm cmc_out vbn vdd vss cmfb
 
 * Trim bank on the node
 xtrim outp outn t0 t1 t2 t3 t4 vdd vss trim_bank
-
-* Wire loads
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_cmc cmc_in vss 10f
 .ends

@@ -297,7 +297,7 @@ proc write_header {path temp} {
     puts $channel ".lib $models/cornerMOSlv.lib mos_tt_mismatch"
     puts $channel ".lib $models/cornerRES.lib res_typ_mismatch"
     puts $channel ".lib $models/cornerCAP.lib cap_typ_mismatch"
-    puts $channel ".option seed=3 reltol=1e-4 method=gear"
+    puts $channel ".option seed=3 reltol=1e-4 method=gear rshunt=1e12"
     puts $channel ".temp $temp"
     puts $channel ".param vdd=1.2"
     puts $channel ".param vcm=0.7"
@@ -320,9 +320,12 @@ proc filter_deck {name temp} {
         puts $channel [read $source]
         close $source
     }
-    set source [open [file join $::root spice integrator.spice]]
-    puts $channel [read $source]
-    close $source
+    foreach level [list [file join $::root build netlist transconductor_in.spice] \
+            [file join $::root spice integrator.spice]] {
+        set source [open $level]
+        puts $channel [read $source]
+        close $source
+    }
     close $channel
     set header [file join $::scratch header_$name.spice]
     write_header $header $temp

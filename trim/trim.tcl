@@ -3,11 +3,11 @@
 namespace eval trim {
     # Bank design values, one side of V2
     # The node value is the filter's own, taken from f-3dB at codes 0 and 31
-    # at tt with the integrators extracted (12.66 and 7.69 MHz): it counts V1
+    # at tt with the integrators extracted (12.56 and 7.73 MHz): it counts V1
     # as well, and the off capacitance of the units' bottom plates.
     variable capFixed 0.850e-12
     variable capUnit 40.5e-15
-    variable capNode 1.095e-12
+    variable capNode 1.163e-12
     variable codeMax 31
 
     # Search conditions

@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {Source-degenerated transconductor} -1300 -780 0 0 0.5 0.5 {}
+T {The input transconductors G1 and G3 (transconductor_in) are this sheet netlisted by the Makefile
+with the R_s segments 0.52 um wide. Their 3% more G offsets the node's residual conductance, so the
+passband gain stays near 0 dB} -1300 -730 0 0 0.2 0.2 {}
 T {MF1, MF2 fixed loads, 15 vbp unit fingers each
 (3 references). L 4 um halves their conductance,
 which sets the node's residue} -1260 -700 0 0 0.2 0.2 {}
