@@ -142,8 +142,8 @@ The plan as built, the next two steps of work and the landed circuit were read o
    * - H1
      - The cascoded node still has a positive conductance that doubles from 1.32 to 1.08 V, and at ff, 85 C, 1.08 V the cascode is starved (124 mV of Vds at rest, under its Vdsat). The passband gain there reads -0.57 dB with bcs passives and -0.53 dB with wcs, against the 0.5 dB row, while the CI corners read -0.27 to -0.39 dB.
      - serious
-     - Proposed: about 3% more G in the input transconductors G1 and G3 than in G2 and GQ (R_s segments 0.52 um wide), which moved the gain to +0.04 to -0.32 dB over five process corners in a scratch run. Not built yet.
-     - open: the crossings record and the pending list
+     - The input transconductors G1 and G3 have 3% more G than G2 and GQ (R_s segments 0.52 um wide). The gain reads -0.03 dB at tt and -0.32 dB at ff, 85 C, 1.08 V (extracted).
+     - passband_gain at every corner, and the crossings record
    * - H2
      - The R_s segments are at the kit's minimum length, so the planned fault that halves R_s's length would draw an Rppd.e violation, and half length gives 0.68 R_s because the contacts carry 140 of each segment's 397 Ohm.
      - serious

@@ -1,6 +1,6 @@
 # saiga-biquad
 
-saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It is a fully differential second-order Butterworth gm-C lowpass with a 10 MHz corner, trimmed to within 2% by a 5-bit capacitor code, and it works from 1.08 to 1.32 V and -20 to 85 C. It is built from sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. A tester trim procedure and a noise-based mismatch analysis tool come with it. The real-number SystemVerilog model, the drawn integrator and the datasheet are not built yet, and the pending list names them.
+saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It is a fully differential second-order Butterworth gm-C lowpass with a 10 MHz corner, trimmed to within 2% by a 5-bit capacitor code, and it holds that corner from 1.08 to 1.32 V and -20 to 85 C. It is built from sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. A tester trim procedure and a noise-based mismatch analysis tool come with it, and its integrator is drawn in Magic and simulated extracted in place. The real-number SystemVerilog model and the datasheet are not built yet, and the pending list names them.
 
 ```
              +---------- G2 (inverting) -----------+
@@ -10,47 +10,52 @@ saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It
                                            +-GQ--+  (inverting, damping)
 ```
 
-Four identical source-degenerated transconductors form two integrators. Each integrator holds the two transconductors of its node, a common-mode feedback amplifier and a trim bank. A second trim bank and a fixed capacitor on V1 keep C1/C2 at 2, so Q rests on a capacitor ratio and the trim code moves only the corner. A constant-gm reference with a start-up branch biases every block. Each transconductor carries a small cross-coupled pair on its outputs, which cancels most of the node's output conductance (see the project's Design review).
+Four source-degenerated transconductors form two integrators. Each integrator holds the two transconductors of its node, a common-mode feedback amplifier and a trim bank. A second trim bank and a fixed capacitor on V1 keep C1/C2 at 2, so Q rests on a capacitor ratio and the trim code moves only the corner. A constant-gm reference with a start-up branch biases every block, and a cascode on its mirror keeps its current within 1.1% over supply.
+
+Each transconductor has a cascoded input pair, whose cascode gate is taken from the midpoint of the degeneration resistor through a replica diode and a resistor, so that the pair's Vds follows the input common mode and process. The cascodes keep the node's own conductance positive and small, which holds Q over supply and temperature. The degeneration resistor is 20 short rppd segments, whose contacts give it a negative temperature slope that offsets the node's rising conductance. The input transconductors G1 and G3 have 3% more G than G2 and GQ, which offsets that conductance in the passband gain. The design review and the design failures in doc/ give the reasons and the attempts.
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit d8c7081, with every block simulated from its schematic netlist and estimated wire loads. No layout is extracted yet. The verdict of that run was SIGNOFF OPEN: held_accuracy and model_agreement are open.
+The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit 18f780e. Both integrators of the filter and the bench's next stage are the drawn integrator, extracted by signoff from its layout (the row integrator_extracted counts its 854 wiring capacitors in the netlist of the trim search). The bias cell and the second trim bank on V1 are simulated from their schematics with estimated wire loads. signoff labels every row "on the schematic" because those two cells stay schematic. The verdict of that run was SIGNOFF OPEN, with model_agreement open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 1.0968 | % | slow temp=27 vdd=1.2 sample 12 | 0.0086 | 1.0968 | met on the schematic |
-| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 5.0834 | % | tt temp=85 vdd=1.08 | 0.1287 | 5.0834 | missed on the schematic |
-| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 21.148 | mV | slow vdd=1.08 sample 26 | 0.049116 | 21.148 | met on the schematic |
-| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | 0.17547 | dB | fast | 0.050342 | 0.17547 | met on the schematic |
-| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -45.949 | dBc | slow | -45.949 | -45.949 | met on the schematic |
-| untrimmed differential output offset, sigma from Monte Carlo (transistors) | at most 5 | 3.9796 | mV | fast, sigma of 50 samples | 3.5569 | 3.9796 | met on the schematic |
-| \|noise-based offset sigma / fixed-seed Monte Carlo offset sigma - 1\| at each process corner (transistors) | at most 20 | 2.412 | % | fast | 1.214 | 2.412 | met on the schematic |
-| supply power from a transient after start-up (transistors) | at most 1.2 | 0.75241 | mW | tt | 0.75241 | 0.75241 | met on the schematic |
-| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 227.4 | uVrms | fast | 192.11 | 227.4 | missed on the schematic (stretch) |
-| -3 dB corner at the nominal trim code (transistors) | at least 9.5, at most 10.5 | 10.087 | MHz | tt | 10.087 | 10.087 | met on the schematic |
-| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 20.801 | dB | fast | 20.801 | 27.088 | met on the schematic |
-| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 88.441 | deg | fast | 88.441 | 101.57 | met on the schematic |
-| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 0.32381 | us | fast | 0 | 0.32381 | met on the schematic |
+| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 0.9627 | % | slow temp=27 vdd=1.2 sample 22 | 0.0314 | 0.9627 | met on the schematic |
+| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 1.8658 | % | fast temp=85 vdd=1.08 | 0.1338 | 1.8658 | met on the schematic |
+| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 31.263 | mV | fast vdd=1.08 sample 24 | 0.17709 | 31.263 | met on the schematic |
+| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | -0.14315 | dB | fast | -0.14315 | -0.033616 | met on the schematic |
+| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -53.992 | dBc | slow | -53.992 | -53.992 | met on the schematic |
+| untrimmed differential output offset, sigma from Monte Carlo (transistors) | at most 5 | 2.9227 | mV | fast, sigma of 50 samples | 2.8168 | 2.9227 | met on the schematic |
+| \|noise-based offset sigma / fixed-seed Monte Carlo offset sigma - 1\| at each process corner (transistors) | at most 20 | 1.9639 | % | slow | 1.2214 | 1.9639 | met on the schematic |
+| supply power from a transient after start-up (transistors) | at most 1.2 | 0.66368 | mW | tt | 0.66368 | 0.66368 | met on the schematic |
+| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 197.88 | uVrms | fast | 172.08 | 197.88 | missed on the schematic (stretch) |
+| -3 dB corner at the nominal trim code (transistors) | at least 9.5, at most 10.5 | 10.199 | MHz | tt | 10.199 | 10.199 | met on the schematic |
+| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 21.153 | dB | fast | 21.153 | 26.477 | met on the schematic |
+| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 65.105 | deg | fast | 65.105 | 83.786 | met on the schematic |
+| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 4.806 | us | slow | 0.90269 | 4.806 | met on the schematic |
 | \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 |  | % |  |  |  | not measured |
-| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.1806 | dB | fast temp=27 vdd=1.2 sample 20 | -0.306 | -0.1806 | met on the schematic |
+| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.1901 | dB | slow temp=27 vdd=1.2 sample 6 | -0.3099 | -0.1901 | met on the schematic |
+| wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 854 |  | tt | 854 | 854 | met on the schematic |
+
+The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches.
 
 ## Use
 
 On a machine with the tools below, two commands do everything:
 
 ```
-make          # netlists, every bench once at tt, and the mismatch ranking of the whole filter
-make check    # the Tcl test suites, then signoff run on each configuration, then signoff/pending
+make          # netlists, the integrator's layout, every bench once at tt, and the mismatch ranking
+make check    # the test suites, the rule check of the layout, signoff run on each configuration, then signoff/pending
 ```
 
-`bash .ci/run` installs the Debian packages that are missing and runs `make check` with an empty HOME. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`.
+`bash .ci/run` installs the Debian packages that are missing and runs `make check` with an empty HOME. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm |
-| outp, outn | output | differential output (node V2, 2 pF a side), drives the next integrator directly |
+| outp, outn | output | differential output (node V2, about 2 pF a side), drives the next integrator directly |
 | vcm | input | common-mode reference, 0.70 V from the chip at every supply |
 | t0 to t4 | input | trim code, CMOS levels at vdd, t4 is the MSB, 31 is the largest capacitance, 12 is nominal |
 | vdd | supply | 1.08 to 1.32 V |
@@ -58,19 +63,26 @@ make check    # the Tcl test suites, then signoff run on each configuration, the
 
 The corner must be trimmed through the receiver's own next stage with that path's response divided out. A pad or probe on outp and outn loads V2 alone, changes C2/C1 and trims the die to a wrong code.
 
+## Layout
+
+![Drawn integrator](doc/integrator_layout.png)
+
+The drawn integrator (made by `make layout`, picture by layout/render.py) is about 192 um by 268 um. The trim bank sits at the bottom with its outputs facing up, and above it the input transconductor, the feedback transconductor (flipped so that their vdd rails meet) and the cmfb. The outp and outn wires run in mirror-image trunks on the two sides of the column. Each input pair is a cross-quad with dummies, the tails are common-centroid, the loads and cascodes interdigitated with dummies, and the bank's binary groups are whole units with p and n columns interleaved inside a ring of dummy units. layout/rules.py measures LU.b and the wide-line spacing on the GDS in `make check`.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells and symbols (transconductor, cmfb, bias, trim_bank). generate.py types out the first three from its device tables. trim_bank.sch was drawn by hand except its inverter rows, which a short loop typed out and which is not kept |
+| xschem/ | leaf cells and symbols (transconductor, cmfb, bias, trim_bank), drawn by hand. rs_chain.py typed out the 20 R_s segments of the transconductor sheet |
 | spice/ | integrator.spice and biquad.spice, written by hand |
-| benches/ | one ngspice deck a bench, with the shared fixture and headroom report |
+| layout/ | one Magic Tcl file a block, integrator.tcl that places and wires them, the resistor blocking step, the rule check and the picture script |
+| benches/ | one ngspice deck a bench, the shared fixture and headroom report, the integrator's own bench, and the crossing runs |
 | trim/ | trim.tcl, the tester trim search and its ngspice measurement |
 | mismatch/ | mismatch.tcl, the noise-based mismatch analysis |
-| signoff/ | biquad.toml, the locked biquad.limits.toml, and pending |
-| tests/ | tcltest suites run by tests/all.tcl, own inputs in tests/cases, planted bugs in tests/faults |
-| doc/ | design_review.rst and failures.md |
+| signoff/ | biquad.toml and integrator.toml, the locked limits files, and pending |
+| tests/ | tcltest suites and the rule-check tests, run by tests/all.tcl, own inputs in tests/cases, planted bugs in tests/faults |
+| doc/ | design_review.rst, failures.md, crossings.md and the layout picture |
 
 ## Tools
 
-You need ngspice (45), xschem, iverilog, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is done by `signoff`, which the project needs installed and does not contain. Only SIGNOFF PASS, the last line of `signoff run`, means signed off.
+You need ngspice (45), xschem, Magic, KLayout's Python module (in $PYTHON_EXE), iverilog, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is done by `signoff`, which the project needs installed and does not contain. Only SIGNOFF PASS, the last line of `signoff run`, means signed off.
