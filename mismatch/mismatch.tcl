@@ -448,7 +448,7 @@ proc mismatch::writeHeader {path kit process vdd temperature {parameters {}}} {
     dict for {file section} $sections {
         lappend lines ".lib [file join $kit corner$file.lib] $section"
     }
-    lappend lines ".option seed=1 reltol=1e-4 method=gear" ".temp $temperature" ".param vdd=$vdd"
+    lappend lines ".option seed=1 reltol=1e-4 method=gear rshunt=1e12" ".temp $temperature" ".param vdd=$vdd"
     dict for {name value} $parameters {
         lappend lines ".param $name=$value"
     }
