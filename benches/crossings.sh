@@ -1,8 +1,6 @@
 #!/usr/bin/env bash
 # Crossing runs
 
-# Runs each block's shortest bench once, without mismatch, at each crossing
-# corner of benches/crossings.toml, and keeps every log in build/crossings.
 set -u
 cd "$(dirname "$0")/.."
 corners="ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs"
@@ -11,6 +9,7 @@ out=build/crossings
 mkdir -p "$out"
 failed=""
 
+# Run each bench once at each crossing, without mismatch
 for corner in $corners; do
     for bench in $benches; do
         echo "== $bench at $corner"

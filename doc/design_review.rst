@@ -107,7 +107,7 @@ The plan as built, the next two steps of work and the landed circuit were read o
    * - C1
      - The transconductor, cmfb and bias schematics were columns of devices joined by net labels, which no reader can follow as a circuit, and the layout is checked against them.
      - serious
-     - All four leaf sheets are drawn by hand with wires, supplies on top and bottom and each device's reason beside it. The netlists before and after the redraw were compared device by device and were equal.
+     - All four leaf sheets are drawn by hand with wires (the R_s chain typed out by rs_chain.py), supplies on top and bottom and each device's reason beside it. The netlists before and after the redraw were compared device by device and were equal.
      - LVS of the integrator configuration against these sheets
    * - C2
      - MXT mirrored MN1's single 25 um finger in weak inversion, so its current (2.8 uA where its size said 4.7 uA) was no defined ratio of the reference.

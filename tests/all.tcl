@@ -74,7 +74,7 @@ foreach suite [lsort [glob -nocomplain -directory $here *_test.py]] {
 
 # Report
 foreach suite $broken {
-    puts "suite $suite did not finish with a tcltest summary"
+    puts "suite $suite did not finish with its summary line"
 }
 foreach name $listed {
     puts "listed miss: $name"
