@@ -130,6 +130,22 @@ proc layout::trim_bank::net_index {side bit} {
     return [expr {2 * $bit + ($side eq "n" ? 1 : 0)}]
 }
 
+# Paint one ring over the dummy units' plates, reaching half a plate out from each centre
+proc layout::trim_bank::dummy_ring {layer half} {
+    set left [expr {[column_x 0] - $half}]
+    set right [expr {[column_x 9] + $half}]
+    set bottom [expr {[row_y 0] - $half}]
+    set top [expr {[row_y 9] + $half}]
+    rect $layer $left $bottom $right [expr {[row_y 0] + $half}]
+    rect $layer $left [expr {[row_y 9] - $half}] $right $top
+    rect $layer $left $bottom [expr {[column_x 0] + $half}] $top
+    rect $layer [expr {[column_x 9] - $half}] $bottom $right $top
+
+    # Take in the spare p and n slots in row 8 of columns 1 and 2
+    rect $layer $left [expr {[row_y 8] - $half}] [expr {[column_x 2] + $half}] [expr {[row_y 8] + $half}]
+    rect $layer [expr {[column_x 1] - $half}] [row_y 8] [expr {[column_x 2] + $half}] [row_y 9]
+}
+
 # Draw the unit array, its ring of dummies and the fixed capacitors
 proc layout::trim_bank::draw_capacitors {} {
     variable fixed_side
@@ -187,29 +203,9 @@ proc layout::trim_bank::draw_capacitors {} {
         rect m6 [expr {$x - 0.82}] [row_y $first] [expr {$x + 0.82}] [row_y $last]
     }
 
-    # Join the dummy bottom plates into one Metal5 ring
-    set left [expr {[column_x 0] - 3.17}]
-    set right [expr {[column_x 9] + 3.17}]
-    set bottom [expr {[row_y 0] - 3.17}]
-    set top [expr {[row_y 9] + 3.17}]
-    rect m5 $left $bottom $right [expr {[row_y 0] + 3.17}]
-    rect m5 $left [expr {[row_y 9] - 3.17}] $right $top
-    rect m5 $left $bottom [expr {[column_x 0] + 3.17}] $top
-    rect m5 [expr {[column_x 9] - 3.17}] $bottom $right $top
-    rect m5 $left [expr {[row_y 8] - 3.17}] [expr {[column_x 2] + 3.17}] [expr {[row_y 8] + 3.17}]
-    rect m5 [expr {[column_x 1] - 3.17}] [row_y 8] [expr {[column_x 2] + 3.17}] [row_y 9]
-
-    # Join the dummy top plates into one TopMetal1 ring
-    set left [expr {[column_x 0] - 2.37}]
-    set right [expr {[column_x 9] + 2.37}]
-    set bottom [expr {[row_y 0] - 2.37}]
-    set top [expr {[row_y 9] + 2.37}]
-    rect m6 $left $bottom $right [expr {[row_y 0] + 2.37}]
-    rect m6 $left [expr {[row_y 9] - 2.37}] $right $top
-    rect m6 $left $bottom [expr {[column_x 0] + 2.37}] $top
-    rect m6 [expr {[column_x 9] - 2.37}] $bottom $right $top
-    rect m6 $left [expr {[row_y 8] - 2.37}] [expr {[column_x 2] + 2.37}] [expr {[row_y 8] + 2.37}]
-    rect m6 [expr {[column_x 1] - 2.37}] [row_y 8] [expr {[column_x 2] + 2.37}] [row_y 9]
+    # Join the dummy bottom plates on Metal5 and the top plates on TopMetal1
+    dummy_ring m5 3.17
+    dummy_ring m6 2.37
 
     # Tie both ring plates down to the vss rail through narrow tabs
     # Narrow tabs keep the ring's bottom row under the 10 um wide-metal width.
