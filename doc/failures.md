@@ -82,3 +82,7 @@ With the integrator extracted in place, code 0 at the slow corner reached only 9
 ## Singular matrix on the extracted resistors
 
 Every deck that ran an explicit op on the extracted filter printed a singular-matrix warning at a node between two R_s segments, and the trim search, which treats that warning as a failure, stopped. Magic extracts each rppd body as a node of its own that carries only coupling capacitance, so the DC matrix has about forty floating nodes. The filter's configuration sets rshunt=1e12, which ties every node to ground through 1 TOhm; the ac bench's gain and corner were unchanged to five digits.
+
+## Passband gain at ff, 85 C, 1.08 V
+
+The review of the redesign found the passband gain at -0.57 dB at ff, bcs, 85 C, 1.08 V against the 0.5 dB row (scratch run of the schematic with the CI corners at -0.27 to -0.39 dB). The cascoded node keeps a positive conductance of 2 to 6% of G, which lowers the DC gain by about 8.7 times that fraction in dB, and at 1.08 V and 85 C the loads and the starved cascode double it. The input transconductors G1 and G3 now have R_s segments 0.52 um wide, 3% more G than G2 and GQ, and the gain reads -0.03 to -0.14 dB at the CI corners and -0.32 dB at that crossing (signoff run of biquad.toml and make crossings, extracted).
