@@ -6,10 +6,10 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := transconductor cmfb bias trim_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac function trim cm offset hd3 power noise stability startup mismatch
+BENCHES := ac function trim cm offset hd3 power noise stability startup mismatch model
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout extracted benches ranking crossings test check clean
+.PHONY: all netlists layout extracted benches ranking crossings records plots test check clean
 
 all: netlists layout benches ranking
 
@@ -20,7 +20,8 @@ netlists: $(NETLISTS) build/netlist/transconductor_in.spice build/netlist/integr
 build/netlist/transconductor_in.spice: build/netlist/transconductor.spice
 	sed -e 's/^\.subckt transconductor /.subckt transconductor_in /' \
 	    -e '/^XRS[0-9]* /s/ w=0\.5u / w=0.52u /' $< > $@
-	@test "$$(grep -c '^XRS[0-9]* .* w=0.52u ' $@)" = 20 || { echo "no 20 R_s segments widened in $@" >&2; rm -f $@; exit 1; }
+	@segments=$$(grep -c '^XRS[0-9]* ' $@); widened=$$(grep -c '^XRS[0-9]* .* w=0.52u ' $@); \
+	test "$$segments" -gt 0 && test "$$widened" = "$$segments" || { echo "$$widened of $$segments R_s segments widened in $@" >&2; rm -f $@; exit 1; }
 
 # The drawn integrator's schematic for LVS: its level and its leaf cells
 # without the estimated wire loads, which the layout replaces
@@ -76,6 +77,20 @@ test: netlists layout
 # These runs stay outside CI; their figures are kept in doc/crossings.md.
 crossings: netlists layout
 	bash benches/crossings.sh
+
+# Characterise the model at each corner and run its long records
+# These runs stay outside CI; doc/model_records.md keeps their figures.
+records: netlists layout
+	@for corner in tt slow fast; do \
+	    echo "== model at $$corner"; \
+	    signoff sim signoff/biquad.toml model --corner $$corner --out build/sim/model_$$corner || exit 1; \
+	done
+	tclsh model/records.tcl
+
+# Draw the datasheet's plots from the last signoff run and the model records
+plots:
+	$(PYTHON_EXE) -c 'import matplotlib' 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
+	$(PYTHON_EXE) doc/plots.py
 
 check: test
 	@for config in $(CONFIGS); do \

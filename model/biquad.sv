@@ -1,0 +1,250 @@
+// Biquad lowpass real-number model
+
+`timescale 1ps/1fs
+
+module biquad #(parameter PARAMS = "build/model/params_tt.txt",
+                parameter real STEP = 0.5e-9,
+                parameter integer OFFSET_SEED = 0)
+  (input real inp, inn, vcm, vdd, vss,
+   input logic t0, t1, t2, t3, t4,
+   output real outp, outn, out_diff, out_cm);
+
+  localparam integer COUNT = 23;
+  localparam real SUPPLY_LOW = 1.08;
+  localparam real SUPPLY_HIGH = 1.32;
+
+  // Names the parameter file must hold
+  string names [0:COUNT-1] = '{
+    "gm1", "gm2", "gm3", "gmq",
+    "imax1", "imax2", "imax3", "imaxq",
+    "cubic1", "cubic2", "cubic3", "cubicq",
+    "gnode1", "gnode2", "gcubic1", "gcubic2",
+    "cfixed1", "cunit1", "cpar1", "cfixed2", "cunit2", "cpar2",
+    "vos1_sigma"};
+
+  real gm1, gm2, gm3, gmq;
+  real imax1, imax2, imax3, imaxq;
+  real cubic1, cubic2, cubic3, cubicq;
+  real gnode1, gnode2, gcubic1, gcubic2;
+  real cfixed1, cunit1, cpar1, cfixed2, cunit2, cpar2;
+  real vos1_sigma, vos1;
+
+  // Shape of each transconductor's curve
+  real knee1, knee2, knee3, kneeq;
+  real inner1, inner2, inner3, innerq;
+  real turn1, turn2, turn3, turnq;
+
+  // Node state
+  real v1, v2, c1, c2, held_input;
+  logic [4:0] reported;
+  bit code_unknown = 0;
+  bit supply_warned = 0;
+  string path;
+
+  // Test for a number that is neither infinite nor NaN
+  function automatic bit finite(input real x);
+    return (x - x) == 0.0;
+  endfunction
+
+  // Test for a decimal number with optional sign, fraction and exponent
+  function automatic bit is_number(input string text);
+    integer i, digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      digits = 0;
+      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  // Read every name once from the parameter file
+  task automatic read_parameters(input string file);
+    real values [0:COUNT-1];
+    integer lines [0:COUNT-1];
+    string line, name, text, extra;
+    integer channel, number, fields, index;
+    real value;
+
+    foreach (lines[k]) lines[k] = 0;
+    channel = $fopen(file, "r");
+    if (channel == 0) $fatal(1, "%s: cannot open the model parameter file", file);
+    number = 0;
+    while ($fgets(line, channel)) begin
+      number++;
+      name = "";
+      fields = $sscanf(line, "%s %s %s", name, text, extra);
+      if (fields <= 0 || name[0] == "#") continue;
+      if (fields != 2) $fatal(1, "%s line %0d: expected a name and one value", file, number);
+      index = -1;
+      foreach (names[k]) if (names[k] == name) index = k;
+      if (index < 0) $fatal(1, "%s line %0d: unknown name %s", file, number, name);
+      if (lines[index] != 0)
+        $fatal(1, "%s line %0d: %s repeated, first given on line %0d", file, number, name, lines[index]);
+      if (!is_number(text) || $sscanf(text, "%f", value) != 1 || !finite(value))
+        $fatal(1, "%s line %0d: %s has '%s', not a finite number", file, number, name, text);
+      values[index] = value;
+      lines[index] = number;
+    end
+    $fclose(channel);
+    foreach (names[k])
+      if (lines[k] == 0) $fatal(1, "%s: %s is missing", file, names[k]);
+
+    gm1 = values[0];  gm2 = values[1];  gm3 = values[2];  gmq = values[3];
+    imax1 = values[4];  imax2 = values[5];  imax3 = values[6];  imaxq = values[7];
+    cubic1 = values[8];  cubic2 = values[9];  cubic3 = values[10];  cubicq = values[11];
+    gnode1 = values[12];  gnode2 = values[13];  gcubic1 = values[14];  gcubic2 = values[15];
+    cfixed1 = values[16];  cunit1 = values[17];  cpar1 = values[18];
+    cfixed2 = values[19];  cunit2 = values[20];  cpar2 = values[21];
+    vos1_sigma = values[22];
+
+    // Reject values that would divide by zero
+    for (index = 0; index < 8; index++)
+      if (values[index] <= 0.0)
+        $fatal(1, "%s line %0d: %s must be positive", file, lines[index], names[index]);
+    if (cfixed1 + cpar1 <= 0.0 || cfixed1 + 31 * cunit1 + cpar1 <= 0.0)
+      $fatal(1, "%s line %0d: node 1 capacitance is not positive at every code", file, lines[16]);
+    if (cfixed2 + cpar2 <= 0.0 || cfixed2 + 31 * cunit2 + cpar2 <= 0.0)
+      $fatal(1, "%s line %0d: node 2 capacitance is not positive at every code", file, lines[19]);
+  endtask
+
+  // Derive the knee, inner cubic and turning point of one curve
+  task automatic shape(input real gm, imax, cubic, output real knee, inner, turn);
+    knee = imax / gm;
+    inner = cubic + 1.0 / (3.0 * knee * knee);
+    turn = inner < 0.0 ? $sqrt(-1.0 / (3.0 * inner)) : 0.0;
+  endtask
+
+  // Normalised transconductor curve f(v), cubic term exact, |G f| below imax
+  function automatic real curve(input real v, knee, inner, turn);
+    real held;
+    held = v;
+    if (turn > 0.0) begin
+      if (held > turn) held = turn;
+      if (held < -turn) held = -turn;
+    end
+    return knee * $tanh((held + inner * held * held * held) / knee);
+  endfunction
+
+  // Sum the currents into node 1
+  function automatic real rate1(input real x1, x2, vin);
+    return (gm1 * curve(vin + vos1, knee1, inner1, turn1) - gm2 * curve(x2, knee2, inner2, turn2)
+            - (gnode1 * x1 + gcubic1 * x1 * x1 * x1)) / c1;
+  endfunction
+
+  // Sum the currents into node 2
+  function automatic real rate2(input real x1, x2);
+    return (gm3 * curve(x1, knee3, inner3, turn3) - gmq * curve(x2, kneeq, innerq, turnq)
+            - (gnode2 * x2 + gcubic2 * x2 * x2 * x2)) / c2;
+  endfunction
+
+  // Drive the ports from the state, or NaN while the code is unknown
+  task automatic drive_outputs;
+    real nan;
+    nan = $bitstoreal(64'h7FF8_0000_0000_0000);
+    if (code_unknown) begin
+      outp = nan;
+      outn = nan;
+      out_diff = nan;
+      out_cm = nan;
+    end else begin
+      outp = vcm + 0.5 * v2;
+      outn = vcm - 0.5 * v2;
+      out_diff = v2;
+      out_cm = vcm;
+    end
+  endtask
+
+  // Set the node capacitances from the code, or flag an unknown bit once per change
+  task automatic read_code;
+    logic [4:0] bits;
+    bits = {t4, t3, t2, t1, t0};
+    if ($isunknown(bits)) begin
+      if (!code_unknown || bits !== reported)
+        $error("trim code %b has an unknown bit, outputs are NaN", bits);
+      code_unknown = 1;
+      reported = bits;
+    end else begin
+      code_unknown = 0;
+      c1 = cfixed1 + bits * cunit1 + cpar1;
+      c2 = cfixed2 + bits * cunit2 + cpar2;
+    end
+  endtask
+
+  // Advance both nodes over one step by classical Runge-Kutta
+  task automatic advance(input real start, stop);
+    real h, middle, k1a, k1b, k2a, k2b, k3a, k3b, k4a, k4b;
+    h = STEP;
+    middle = 0.5 * (start + stop);
+    k1a = rate1(v1, v2, start);
+    k1b = rate2(v1, v2);
+    k2a = rate1(v1 + 0.5 * h * k1a, v2 + 0.5 * h * k1b, middle);
+    k2b = rate2(v1 + 0.5 * h * k1a, v2 + 0.5 * h * k1b);
+    k3a = rate1(v1 + 0.5 * h * k2a, v2 + 0.5 * h * k2b, middle);
+    k3b = rate2(v1 + 0.5 * h * k2a, v2 + 0.5 * h * k2b);
+    k4a = rate1(v1 + h * k3a, v2 + h * k3b, stop);
+    k4b = rate2(v1 + h * k3a, v2 + h * k3b);
+    v1 = v1 + h / 6.0 * (k1a + 2.0 * k2a + 2.0 * k3a + k4a);
+    v2 = v2 + h / 6.0 * (k1b + 2.0 * k2b + 2.0 * k3b + k4b);
+  endtask
+
+  // Load the parameters and draw the offset at time zero
+  // A +params=FILE plusarg overrides PARAMS, so that one compiled bench serves
+  // every corner. It applies to every instance of the model in the run.
+  initial begin
+    integer seed;
+    if (!$value$plusargs("params=%s", path)) path = PARAMS;
+    read_parameters(path);
+    shape(gm1, imax1, cubic1, knee1, inner1, turn1);
+    shape(gm2, imax2, cubic2, knee2, inner2, turn2);
+    shape(gm3, imax3, cubic3, knee3, inner3, turn3);
+    shape(gmq, imaxq, cubicq, kneeq, innerq, turnq);
+    vos1 = 0.0;
+    if (OFFSET_SEED != 0) begin
+      seed = OFFSET_SEED;
+      vos1 = vos1_sigma * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+    end
+    v1 = 0.0;
+    v2 = 0.0;
+    c1 = cfixed1 + cpar1;
+    c2 = cfixed2 + cpar2;
+    held_input = inp - inn;
+    drive_outputs();
+
+    // Step by RK4, whose error falls as STEP^4 and leaves the corner far inside 0.1%
+    // Drive inputs between grid points, not on them. The input is sampled on the
+    // grid and taken as linear across each step, and a change at the same instant
+    // races the sample.
+    forever begin
+      real sample;
+      #(STEP * 1s);
+      sample = inp - inn;
+      read_code();
+      if (!code_unknown) advance(held_input, sample);
+      held_input = sample;
+      if (!supply_warned && (vdd - vss < SUPPLY_LOW || vdd - vss > SUPPLY_HIGH)) begin
+        $warning("supply %g V lies outside %g to %g V", vdd - vss, SUPPLY_LOW, SUPPLY_HIGH);
+        supply_warned = 1;
+      end
+      drive_outputs();
+    end
+  end
+
+  // Catch a code change between steps
+  always @(t0, t1, t2, t3, t4)
+    if ($realtime > 0) begin
+      read_code();
+      drive_outputs();
+    end
+
+endmodule
