@@ -93,7 +93,7 @@ The transconductor later gained a cross-coupled NMOS pair on its outputs, becaus
 Second round
 ------------
 
-The plan as built, the next two steps of work and the landed circuit were read once more, hunting faults between the parts: what breaks when the integrator is drawn and extracted in place, and where the model can leave the transistors. Cases C1 to C4 repair the first circuit, and S10, S11 and S14 are the findings of that reading. The redesign of the transconductor and the reference that C3 brought was then reviewed on its own, by reading, hand calculation and scratch simulations of the schematic, and its cases are H1 to H4. Figures marked extracted are from signoff sim of biquad.toml with the integrator extracted in place, the others from the schematic.
+The plan as built, the next two steps of work and the landed circuit were read once more, hunting faults between the parts: what breaks when the integrator is drawn and extracted in place, and where the model can leave the transistors. Cases C1 to C4 repair the first circuit, and S10 to S14 are the findings of that reading (S12 and S13 were built with the model). The redesign of the transconductor and the reference that C3 brought was then reviewed on its own, by reading, hand calculation and scratch simulations of the schematic, and its cases are H1 to H4. Figures marked extracted are from signoff sim of biquad.toml with the integrator extracted in place, the others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,16 @@ The plan as built, the next two steps of work and the landed circuit were read o
      - serious
      - The print reads node voltages in the drawn integrator and device quantities only in the bias cell. The offset bench runs its own op.
      - every deck that includes the headroom print, in signoff run of biquad.toml
+   * - S12
+     - The resistor fault would patch a netlist that the filter no longer uses. Both integrators are extracted from the layout, and LVS does not compare resistor bodies, so a patch to the transconductor sheet alone leaves function_typical near 10.1 MHz and the model's G unmoved.
+     - serious
+     - The fault halves R_s in the sheet and in the layout script (10 segments instead of 20), and its build remakes the netlists and the layout, which signoff then extracts. On a patched copy the extracted filter reads 16.40 MHz at tt (signoff sim of the ac bench).
+     - the faults half_degeneration (fails function_typical) and half_degeneration_model (fails feedback_transconductance, the model's characterised G2) in signoff run of biquad.toml
+   * - S13
+     - A model whose only nonlinearity is the tail-limited curve taken with the outputs held would read about 14 dB cleaner than the filter, so its linearity records would flatter the circuit.
+     - minor
+     - The model carries each transconductor's cubic term from a DC sweep of its input and the node's cubic conductance from a differential sweep of the held outputs. Each linearity record prints the model's HD3 at 200 mVpp, 1 MHz and the slow corner beside the hd3 row of the same signoff run, and states a difference beyond 2 dB.
+     - the model records (doc/model_records.md)
    * - S14
      - A whole number of MN1's 25 um fingers would have given MXT at least 13.9 uA, five times its tuned current, and a passband gain near +1.5 dB.
      - serious
@@ -148,7 +158,7 @@ The plan as built, the next two steps of work and the landed circuit were read o
      - The R_s segments are at the kit's minimum length, so the planned fault that halves R_s's length would draw an Rppd.e violation, and half length gives 0.68 R_s because the contacts carry 140 of each segment's 397 Ohm.
      - serious
      - The resistor fault halves the number of segments instead (10, midpoint after 5), which gives half R_s and f-3dB near 16 MHz.
-     - open: the resistor fault is not built yet
+     - the planted faults half_degeneration and half_degeneration_model (case S12)
    * - H3
      - The output common mode at 1.08 V reads 18 mV at ff, 85 C without mismatch and 27 mV worst of 30 samples, and 33 mV at ff with wcs passives, over the 30 mV design budget but inside the 50 mV row.
      - minor
