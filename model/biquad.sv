@@ -9,7 +9,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
    input logic t0, t1, t2, t3, t4,
    output real outp, outn, out_diff, out_cm);
 
-  localparam integer COUNT = 23;
+  localparam integer COUNT = 27;
   localparam real SUPPLY_LOW = 1.08;
   localparam real SUPPLY_HIGH = 1.32;
 
@@ -18,6 +18,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     "gm1", "gm2", "gm3", "gmq",
     "imax1", "imax2", "imax3", "imaxq",
     "cubic1", "cubic2", "cubic3", "cubicq",
+    "quintic1", "quintic2", "quintic3", "quinticq",
     "gnode1", "gnode2", "gcubic1", "gcubic2",
     "cfixed1", "cunit1", "cpar1", "cfixed2", "cunit2", "cpar2",
     "vos1_sigma"};
@@ -25,6 +26,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
   real gm1, gm2, gm3, gmq;
   real imax1, imax2, imax3, imaxq;
   real cubic1, cubic2, cubic3, cubicq;
+  real quintic1, quintic2, quintic3, quinticq;
   real gnode1, gnode2, gcubic1, gcubic2;
   real cfixed1, cunit1, cpar1, cfixed2, cunit2, cpar2;
   real vos1_sigma, vos1;
@@ -32,6 +34,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
   // Shape of each transconductor's curve
   real knee1, knee2, knee3, kneeq;
   real inner1, inner2, inner3, innerq;
+  real fifth1, fifth2, fifth3, fifthq;
   real turn1, turn2, turn3, turnq;
 
   // Node state
@@ -103,48 +106,65 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     gm1 = values[0];  gm2 = values[1];  gm3 = values[2];  gmq = values[3];
     imax1 = values[4];  imax2 = values[5];  imax3 = values[6];  imaxq = values[7];
     cubic1 = values[8];  cubic2 = values[9];  cubic3 = values[10];  cubicq = values[11];
-    gnode1 = values[12];  gnode2 = values[13];  gcubic1 = values[14];  gcubic2 = values[15];
-    cfixed1 = values[16];  cunit1 = values[17];  cpar1 = values[18];
-    cfixed2 = values[19];  cunit2 = values[20];  cpar2 = values[21];
-    vos1_sigma = values[22];
+    quintic1 = values[12];  quintic2 = values[13];  quintic3 = values[14];  quinticq = values[15];
+    gnode1 = values[16];  gnode2 = values[17];  gcubic1 = values[18];  gcubic2 = values[19];
+    cfixed1 = values[20];  cunit1 = values[21];  cpar1 = values[22];
+    cfixed2 = values[23];  cunit2 = values[24];  cpar2 = values[25];
+    vos1_sigma = values[26];
 
     // Reject values that would divide by zero
     for (index = 0; index < 8; index++)
       if (values[index] <= 0.0)
         $fatal(1, "%s line %0d: %s must be positive", file, lines[index], names[index]);
     if (cfixed1 + cpar1 <= 0.0 || cfixed1 + 31 * cunit1 + cpar1 <= 0.0)
-      $fatal(1, "%s line %0d: node 1 capacitance is not positive at every code", file, lines[16]);
+      $fatal(1, "%s line %0d: node 1 capacitance is not positive at every code", file, lines[20]);
     if (cfixed2 + cpar2 <= 0.0 || cfixed2 + 31 * cunit2 + cpar2 <= 0.0)
-      $fatal(1, "%s line %0d: node 2 capacitance is not positive at every code", file, lines[19]);
+      $fatal(1, "%s line %0d: node 2 capacitance is not positive at every code", file, lines[23]);
   endtask
 
-  // Derive the knee, inner cubic and turning point of one curve
-  task automatic shape(input real gm, imax, cubic, output real knee, inner, turn);
+  // Derive the knee, inner polynomial and turning point of one curve
+  // The inner terms undo the tanh's own v^3 and v^5 terms, so that f has
+  // exactly the fitted cubic and quintic near zero.
+  task automatic shape(input real gm, imax, cubic, quintic, output real knee, inner, fifth, turn);
+    real root, smallest, x;
     knee = imax / gm;
     inner = cubic + 1.0 / (3.0 * knee * knee);
-    turn = inner < 0.0 ? $sqrt(-1.0 / (3.0 * inner)) : 0.0;
+    fifth = quintic + inner / (knee * knee) - 2.0 / (15.0 * knee ** 4);
+
+    // Hold the inner polynomial at its first extremum, where 1 + 3 inner x + 5 fifth x^2 = 0 with x = v^2
+    smallest = 0.0;
+    if (fifth == 0.0) begin
+      if (inner < 0.0) smallest = -1.0 / (3.0 * inner);
+    end else if (9.0 * inner * inner - 20.0 * fifth >= 0.0) begin
+      root = $sqrt(9.0 * inner * inner - 20.0 * fifth);
+      x = (-3.0 * inner + root) / (10.0 * fifth);
+      if (x > 0.0) smallest = x;
+      x = (-3.0 * inner - root) / (10.0 * fifth);
+      if (x > 0.0 && (smallest == 0.0 || x < smallest)) smallest = x;
+    end
+    turn = $sqrt(smallest);
   endtask
 
-  // Normalised transconductor curve f(v), cubic term exact, |G f| below imax
-  function automatic real curve(input real v, knee, inner, turn);
+  // Normalised transconductor curve f(v), cubic and quintic terms exact, |G f| below imax
+  function automatic real curve(input real v, knee, inner, fifth, turn);
     real held;
     held = v;
     if (turn > 0.0) begin
       if (held > turn) held = turn;
       if (held < -turn) held = -turn;
     end
-    return knee * $tanh((held + inner * held * held * held) / knee);
+    return knee * $tanh((held + inner * held ** 3 + fifth * held ** 5) / knee);
   endfunction
 
   // Sum the currents into node 1
   function automatic real rate1(input real x1, x2, vin);
-    return (gm1 * curve(vin + vos1, knee1, inner1, turn1) - gm2 * curve(x2, knee2, inner2, turn2)
+    return (gm1 * curve(vin + vos1, knee1, inner1, fifth1, turn1) - gm2 * curve(x2, knee2, inner2, fifth2, turn2)
             - (gnode1 * x1 + gcubic1 * x1 * x1 * x1)) / c1;
   endfunction
 
   // Sum the currents into node 2
   function automatic real rate2(input real x1, x2);
-    return (gm3 * curve(x1, knee3, inner3, turn3) - gmq * curve(x2, kneeq, innerq, turnq)
+    return (gm3 * curve(x1, knee3, inner3, fifth3, turn3) - gmq * curve(x2, kneeq, innerq, fifthq, turnq)
             - (gnode2 * x2 + gcubic2 * x2 * x2 * x2)) / c2;
   endfunction
 
@@ -205,10 +225,10 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     integer seed;
     if (!$value$plusargs("params=%s", path)) path = PARAMS;
     read_parameters(path);
-    shape(gm1, imax1, cubic1, knee1, inner1, turn1);
-    shape(gm2, imax2, cubic2, knee2, inner2, turn2);
-    shape(gm3, imax3, cubic3, knee3, inner3, turn3);
-    shape(gmq, imaxq, cubicq, kneeq, innerq, turnq);
+    shape(gm1, imax1, cubic1, quintic1, knee1, inner1, fifth1, turn1);
+    shape(gm2, imax2, cubic2, quintic2, knee2, inner2, fifth2, turn2);
+    shape(gm3, imax3, cubic3, quintic3, knee3, inner3, fifth3, turn3);
+    shape(gmq, imaxq, cubicq, quinticq, kneeq, innerq, fifthq, turnq);
     vos1 = 0.0;
     if (OFFSET_SEED != 0) begin
       seed = OFFSET_SEED;

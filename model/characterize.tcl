@@ -29,6 +29,7 @@ namespace eval characterize {
         gm1 gm2 gm3 gmq
         imax1 imax2 imax3 imaxq
         cubic1 cubic2 cubic3 cubicq
+        quintic1 quintic2 quintic3 quinticq
         gnode1 gnode2
         gcubic1 gcubic2
         cfixed1 cunit1 cpar1
@@ -314,9 +315,9 @@ proc characterize::fit_line {codes capacitances what} {
 
 # Large-signal figures
 
-# Tail limit, cubic term and DC slope of one transconductor
+# Tail limit, cubic and fifth-order terms and DC slope of one transconductor
 # f is normalised to the fitted slope at zero rather than to the AC G, so a
-# small DC-to-AC difference does not leak into the cubic term.
+# small DC-to-AC difference does not leak into the higher terms.
 proc characterize::large_signal {table gain} {
     variable inputSpan
     variable inputWindow
@@ -450,12 +451,13 @@ proc characterize::analyse_blocks {dir} {
         imax3 [dict get $curveA imax] imaxq [dict get $curveB imax] \
         cubic1 [dict get $curveA cubic] cubic2 [dict get $curveB cubic] \
         cubic3 [dict get $curveA cubic] cubicq [dict get $curveB cubic] \
+        quintic1 [dict get $curveA quintic] quintic2 [dict get $curveB quintic] \
+        quintic3 [dict get $curveA quintic] quinticq [dict get $curveB quintic] \
         gnode1 [dict get $node gnode] gnode2 [dict get $node gnode] \
         gcubic1 [dict get $node gcubic] gcubic2 [dict get $node gcubic]]
     set parameters [dict merge $parameters [node_capacitances $integrator $bank $inputA $inputB $capacitorQ]]
 
     set details [dict create slope_ina [dict get $curveA slope] slope_inb [dict get $curveB slope] \
-        quintic_ina [dict get $curveA quintic] quintic_inb [dict get $curveB quintic] \
         output_conductance $outputConductance \
         integrator_c0 [dict get $integrator offset] integrator_unit [dict get $integrator slope] \
         bank_fixed [dict get $bank offset] bank_unit [dict get $bank slope] \

@@ -19,6 +19,8 @@ set known [dict create \
     imax1 30e-6 imax3 30e-6 imax2 28e-6 imaxq 28e-6 \
     cubic1 [expr {-2e-4 / 90e-6}] cubic3 [expr {-2e-4 / 90e-6}] \
     cubic2 [expr {-1.5e-4 / 85e-6}] cubicq [expr {-1.5e-4 / 85e-6}] \
+    quintic1 [expr {-1e-3 / 90e-6}] quintic3 [expr {-1e-3 / 90e-6}] \
+    quintic2 [expr {5e-4 / 85e-6}] quinticq [expr {5e-4 / 85e-6}] \
     gnode1 3e-6 gnode2 3e-6 gcubic1 2e-6 gcubic2 2e-6]
 
 # Node terms from the fake blocks: integrator 0.8 pF + n 15 fF, bank
@@ -321,7 +323,7 @@ test params-round-trip "a written parameter file reads back" -body {
         }
     }
     list [dict size $back] $wrong
-} -result {23 {}}
+} -result {27 {}}
 
 test params-header "the file names the corner, supply and netlist" -body {
     set path [characterize::write_parameters [file join $scratch params_header.txt] [full_parameters] $conditions]
@@ -350,11 +352,11 @@ test params-missing "a parameter file without cpar2 fails naming the file" -body
 
 test params-repeated "a repeated parameter fails" -body {
     characterize::read_parameters [params_variant repeated {linsert $lines end "gm1 1e-4"}]
-} -returnCodes error -match glob -result "*/repeated.txt line 30: gm1 is given twice"
+} -returnCodes error -match glob -result "*/repeated.txt line 34: gm1 is given twice"
 
 test params-unknown "an unknown parameter fails" -body {
     characterize::read_parameters [params_variant unknown {linsert $lines end "gm5 1e-4"}]
-} -returnCodes error -match glob -result "*/unknown.txt line 30: unknown parameter gm5"
+} -returnCodes error -match glob -result "*/unknown.txt line 34: unknown parameter gm5"
 
 test params-garbled "a value that is not a number fails" -body {
     characterize::read_parameters [params_variant garbled {lmap line $lines {string map {"gmq " "gmq 9.4e-5x"} $line}}]

@@ -10,7 +10,7 @@ set gainB 85e-6
 set thirdA -2e-4
 set thirdB -1.5e-4
 set fifthA -1e-3
-set fifthB 0.0
+set fifthB 5e-4
 set limitA 30e-6
 set limitB 28e-6
 set window 0.2
