@@ -2,7 +2,6 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here characterize.tcl]
-source [file join [file dirname $here] trim trim.tcl]
 
 namespace eval model {
     variable code 12
@@ -51,7 +50,7 @@ proc model::agreement_pct {modelHz transistorHz} {
 proc model::compile_corner {root work name {step ""}} {
     variable iverilog
     set image [file join $work $name.vvp]
-    set command [concat $iverilog [list -o $image]]
+    set command [concat $iverilog [list -I [file join $root model] -o $image]]
     if {$step ne ""} {
         lappend command -Pcorner_tb.STEP=$step
     }

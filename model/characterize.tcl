@@ -1,5 +1,7 @@
 # Block characterisation for the model
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] trim trim.tcl]
+
 namespace eval characterize {
     # AC points, G at 1 MHz and the capacitances near the corner
     variable gainHz 1e6
@@ -597,41 +599,6 @@ proc characterize::q_capacitor {path} {
     error "characterize: $path has no instance xcq1p"
 }
 
-# Capacitors inside the integrator, which only the extracted one carries
-proc characterize::count_integrator_capacitors {netlist} {
-    if {![file readable $netlist]} {
-        error "characterize: cannot read the netlist $netlist"
-    }
-    set channel [open $netlist]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set inside 0
-    set definitions 0
-    set count 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        switch -- [lindex $words 0] {
-            .subckt {
-                set inside [expr {[lindex $words 1] eq "integrator"}]
-                incr definitions $inside
-            }
-            .ends {
-                set inside 0
-            }
-            default {
-                if {$inside && [string index [lindex $words 0] 0] eq "c"} {
-                    incr count
-                }
-            }
-        }
-    }
-    if {$definitions != 1} {
-        error "characterize: $netlist defines the integrator $definitions times, not once"
-    }
-    return $count
-}
-
 # Block deck
 
 proc characterize::port_lines {port} {
@@ -811,7 +778,7 @@ proc characterize::run {header netlist root workDir corner parametersPath} {
     dict set conditions netlist $netlist
 
     # Show which integrator is characterised
-    set capacitors [count_integrator_capacitors $netlist]
+    set capacitors [trim::count_extracted_capacitors $netlist]
     puts "characterize: $corner, process [dict get $conditions process], [dict get $conditions vdd] V,\
         [dict get $conditions temp] C, integrator with $capacitors extracted capacitors"
 

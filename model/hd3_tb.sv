@@ -13,31 +13,14 @@ module hd3_tb;
   real inp, inn, vcm = 0.7, vdd = 1.2, vss = 0.0;
   real outp, outn, out_diff, out_cm;
   logic [4:0] code = 5'd12;
-  real phase = 0.0, amplitude = 0.0;
+  real amplitude = 0.0, phase = 0.0, omega = 2.0 * PI * TONE;
   real levels [0:7] = '{50.0, 100.0, 150.0, 200.0, 250.0, 300.0, 350.0, 400.0};
 
   biquad #(.STEP(STEP)) dut(.inp, .inn, .vcm, .vdd, .vss,
     .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]),
     .outp, .outn, .out_diff, .out_cm);
 
-  // Set the differential tone around vcm
-  task automatic drive;
-    real level;
-    level = amplitude * $sin(phase);
-    inp = vcm + 0.5 * level;
-    inn = vcm - 0.5 * level;
-  endtask
-
-  // Wait one step, read the output, then move the tone on
-  task automatic tick(output real value, output real reference);
-    #(STEP * 1s);
-    value = out_diff;
-    if ((value - value) != 0.0) $fatal(1, "out_diff is %g at %0t", value, $realtime);
-    reference = phase;
-    phase = phase + 2.0 * PI * TONE * STEP;
-    if (phase > 2.0 * PI) phase = phase - 2.0 * PI;
-    drive();
-  endtask
+  `include "tones.svh"
 
   // Fundamental and third harmonic by Hann-weighted demodulation over whole periods
   task automatic measure(output real first, output real third);

@@ -155,7 +155,7 @@ proc records::compile_bench {root images name} {
     set sources [list [file join $root model biquad.sv] [file join $root model $name.sv]]
     puts "records: compiling $name"
     flush stdout
-    if {[catch {exec {*}$iverilog -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec {*}$iverilog -I [file join $root model] -o $image {*}$sources 2>@1} message]} {
         error "iverilog failed on $name: $message"
     }
     if {![file isfile $image]} {

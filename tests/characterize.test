@@ -427,14 +427,6 @@ test q-capacitor-missing "a level without xcq1p fails naming it" -body {
     characterize::q_capacitor [file join $cases extracted.spice]
 } -returnCodes error -match glob -result "*extracted.spice has no instance xcq1p"
 
-test capacitors-extracted "an extracted integrator's capacitors are counted" -body {
-    characterize::count_integrator_capacitors [file join $cases extracted.spice]
-} -result 2
-
-test capacitors-absent "a netlist without the integrator fails" -body {
-    characterize::count_integrator_capacitors [file join $cases q_level.spice]
-} -returnCodes error -match glob -result "*q_level.spice defines the integrator 0 times, not once"
-
 # Deck
 
 test deck-tables "the deck writes every table the analysis reads" -body {

@@ -17,7 +17,7 @@ file mkdir $scratch
 proc compile_bench {name bench source} {
     set binary [file join $::scratch $name.vvp]
     puts "compiling $name against $source"
-    exec iverilog -g2012 -o $binary $bench $source 2>@1
+    exec iverilog -g2012 -I [file join $::root model] -o $binary $bench $source 2>@1
     return $binary
 }
 

@@ -19,7 +19,7 @@ module model_tb;
   real fine_p, fine_n, fine_diff, fine_cm;
   logic [4:0] code = 5'd12;
   real phase = 0.0, omega = 0.0;
-  bit watching = 1;
+  bit watching = 1, searching_fine = 0;
   string failed = "";
 
   // Parameters of the closed form
@@ -184,50 +184,32 @@ module model_tb;
     else $display("tone %.6e Hz gain %.6f on the coarse model", hz, gain);
   endtask
 
+  `include "corner_search.svh"
+
+  // Measure one tone on the model that the corner search is reading
+  task automatic gain_at(input real hz, output real gain);
+    gain_of(searching_fine, hz, 4, gain);
+  endtask
+
   // Find where one model's gain falls to level, widening the guess until it brackets
   task automatic find_corner(input bit use_fine, input real guess, input real level, output real corner);
-    real low, high, low_error, high_error, middle, middle_error, gain;
-    integer side;
+    real low, high, low_gain, high_gain;
+    searching_fine = use_fine;
     low = 0.97 * guess;
     high = 1.03 * guess;
-    gain_of(use_fine, low, 4, gain);
-    low_error = $ln(gain / level);
-    while (low_error <= 0.0) begin
+    gain_of(use_fine, low, 4, low_gain);
+    while (low_gain <= level) begin
       low = 0.5 * low;
       if (low < LOW_TONE) fail("the gain is below its -3 dB level near 100 kHz");
-      gain_of(use_fine, low, 4, gain);
-      low_error = $ln(gain / level);
+      gain_of(use_fine, low, 4, low_gain);
     end
-    gain_of(use_fine, high, 4, gain);
-    high_error = $ln(gain / level);
-    while (high_error >= 0.0) begin
+    gain_of(use_fine, high, 4, high_gain);
+    while (high_gain >= level) begin
       high = 2.0 * high;
       if (high > 200e6) fail("the gain stays above its -3 dB level up to 200 MHz");
-      gain_of(use_fine, high, 4, gain);
-      high_error = $ln(gain / level);
+      gain_of(use_fine, high, 4, high_gain);
     end
-
-    // Refine by regula falsi in log frequency, halving a stale end
-    side = 0;
-    for (int i = 0; i <= 40; i++) begin
-      if (i == 40) fail("the corner search did not converge");
-      middle = $exp(($ln(low) * high_error - $ln(high) * low_error) / (high_error - low_error));
-      gain_of(use_fine, middle, 4, gain);
-      middle_error = $ln(gain / level);
-      if (middle_error > 0.0) begin
-        low = middle;
-        low_error = middle_error;
-        if (side == 1) high_error = 0.5 * high_error;
-        side = 1;
-      end else begin
-        high = middle;
-        high_error = middle_error;
-        if (side == -1) low_error = 0.5 * low_error;
-        side = -1;
-      end
-      if ((high - low) / middle < TOLERANCE || middle_error * middle_error < 0.01 * TOLERANCE ** 2) break;
-    end
-    corner = middle;
+    refine_corner(low, low_gain, high, high_gain, level, TOLERANCE, corner);
   endtask
 
   // Compare one figure with its closed form and keep the verdict
