@@ -138,12 +138,12 @@ The plan as built, the next two steps of work and the landed circuit were read o
      - The resistor fault would patch a netlist that the filter no longer uses. Both integrators are extracted from the layout, and LVS does not compare resistor bodies, so a patch to the transconductor sheet alone leaves function_typical near 10.1 MHz and the model's G unmoved.
      - serious
      - The fault halves R_s in the sheet and in the layout script (10 segments instead of 20), and its build remakes the netlists and the layout, which signoff then extracts. On a patched copy the extracted filter reads 16.40 MHz at tt (signoff sim of the ac bench).
-     - the faults half_degeneration (fails function_typical) and half_degeneration_model (fails feedback_transconductance, the model's characterised G2) in signoff run of biquad.toml
+     - the faults half_degeneration (fails function_typical at 16.40 MHz) and half_degeneration_model (fails feedback_transconductance, the model's characterised G2 at 149.1 uS against 94.0) in signoff run of biquad.toml on commit 897e28f
    * - S13
      - A model whose only nonlinearity is the tail-limited curve taken with the outputs held would read about 14 dB cleaner than the filter, so its linearity records would flatter the circuit.
      - minor
      - The model carries each transconductor's cubic term from a DC sweep of its input and the node's cubic conductance from a differential sweep of the held outputs. Each linearity record prints the model's HD3 at 200 mVpp, 1 MHz and the slow corner beside the hd3 row of the same signoff run, and states a difference beyond 2 dB.
-     - the model records (doc/model_records.md)
+     - the model records (doc/model_records.md, parameters from signoff run of biquad.toml on commit 897e28f): the model reads -55.9 dBc at slow against the linearity row's -54.0 dBc, 1.9 dB apart, after the fifth-order term of the curves was added (see the design failures)
    * - S14
      - A whole number of MN1's 25 um fingers would have given MXT at least 13.9 uA, five times its tuned current, and a passband gain near +1.5 dB.
      - serious

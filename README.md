@@ -1,6 +1,6 @@
 # saiga-biquad
 
-saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It is a fully differential second-order Butterworth gm-C lowpass with a 10 MHz corner, trimmed to within 2% by a 5-bit capacitor code, and it holds that corner from 1.08 to 1.32 V and -20 to 85 C. It is built from sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. A tester trim procedure and a noise-based mismatch analysis tool come with it, and its integrator is drawn in Magic and simulated extracted in place. The real-number SystemVerilog model and the datasheet are not built yet, and the pending list names them.
+saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It is a fully differential second-order Butterworth gm-C lowpass with a 10 MHz corner, trimmed to within 2% by a 5-bit capacitor code, and it holds that corner from 1.08 to 1.32 V and -20 to 85 C. It is built from sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. A tester trim procedure, a noise-based mismatch analysis tool and a real-number SystemVerilog model come with it, and its integrator is drawn in Magic and simulated extracted in place. doc/datasheet.md is the datasheet. The IP has no logic of its own (the trim code comes from the chip on five pins), so it has no synthesis or OpenROAD flow.
 
 ```
              +---------- G2 (inverting) -----------+
@@ -16,7 +16,7 @@ Each transconductor has a cascoded input pair, whose cascode gate is taken from 
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit 18f780e. Both integrators of the filter and the bench's next stage are the drawn integrator, extracted by signoff from its layout (the row integrator_extracted counts its 854 wiring capacitors in the netlist of the trim search). The bias cell and the second trim bank on V1 are simulated from their schematics with estimated wire loads. signoff labels every row "on the schematic" because those two cells stay schematic. The verdict of that run was SIGNOFF OPEN, with model_agreement open.
+The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit 897e28f, whose verdict was SIGNOFF PASS (16 of 16 rows, 3 of 3 planted faults). Both integrators of the filter and the bench's next stage are the drawn integrator, extracted by signoff from its layout (the row integrator_extracted counts its 854 wiring capacitors in the netlist of the trim search). The bias cell and the second trim bank on V1 are simulated from their schematics with estimated wire loads. signoff labels every row "on the schematic" because those two cells stay schematic. The model_agreement row compares the real-number model with the transistors at each corner. The datasheet (doc/datasheet.md) gives the same figures with their conditions, and the Model records (doc/model_records.md) hold the model's long records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,11 +33,12 @@ The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on c
 | transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 21.153 | dB | fast | 21.153 | 26.477 | met on the schematic |
 | phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 65.105 | deg | fast | 65.105 | 83.786 | met on the schematic |
 | from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 4.806 | us | slow | 0.90269 | 4.806 | met on the schematic |
-| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 |  | % |  |  |  | not measured |
+| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 | 0.6665 | % | slow | 0.6027 | 0.6665 | met on the schematic |
 | after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.1901 | dB | slow temp=27 vdd=1.2 sample 6 | -0.3099 | -0.1901 | met on the schematic |
+| G of the feedback transconductor G2 from its block run in the model's characterisation, within about 10% of its typical design value (94 uS at the first characterisation), so that a slip in R_s shows before trim hides it (extracted integrator) | at least 85, at most 105 | 93.979 | uS | tt | 93.979 | 93.979 | met on the schematic |
 | wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 854 |  | tt | 854 | 854 | met on the schematic |
 
-The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches.
+The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS (on commit 75b1916, damped_cm 25.8 mV worst at fast): zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches.
 
 ## Use
 
@@ -48,7 +49,7 @@ make          # netlists, the integrator's layout, every bench once at tt, and t
 make check    # the test suites, the rule check of the layout, signoff run on each configuration, then signoff/pending
 ```
 
-`bash .ci/run` installs the Debian packages that are missing and runs `make check` with an empty HOME. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
+`bash .ci/run` installs the Debian packages that are missing (Icarus among them) and runs `make check` with an empty HOME. `make records` characterises the model at tt, slow and fast and runs its long records (HD3 against level, the response at every code) into doc/model_records.md, and `make plots` draws the datasheet's plots from the last signoff run and those records (it installs matplotlib with pip where it is missing). Both stay outside CI. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
 
 ## Pins
 
@@ -78,11 +79,12 @@ The drawn integrator (made by `make layout`, picture by layout/render.py) is abo
 | layout/ | one Magic Tcl file a block, integrator.tcl that places and wires them, the resistor blocking step, the rule check and the picture script |
 | benches/ | one ngspice deck a bench, the shared fixture and headroom report, the integrator's own bench, and the crossing runs |
 | trim/ | trim.tcl, the tester trim search and its ngspice measurement |
-| mismatch/ | mismatch.tcl, the noise-based mismatch analysis |
+| mismatch/ | the noise-based mismatch analysis, a package of one namespace: mismatch.tcl (command line, loads the parts), netlist.tcl, wrapper.tcl, spice.tcl, estimate.tcl, signs.tcl, montecarlo.tcl |
+| model/ | biquad.sv, the real-number model; characterize.tcl, its parameters from block runs; bench.tcl, the model bench; corner_tb.sv, hd3_tb.sv and response_tb.sv, its Icarus benches; records.tcl, the long records |
 | signoff/ | biquad.toml and integrator.toml, the locked limits files, and pending |
 | tests/ | tcltest suites and the rule-check tests, run by tests/all.tcl, own inputs in tests/cases, planted bugs in tests/faults |
-| doc/ | design_review.rst, failures.md, crossings.md and the layout picture |
+| doc/ | datasheet.md with its plots (drawn by plots.py), model_records.md (written by model/records.tcl), design_review.rst, failures.md, crossings.md and the layout picture |
 
 ## Tools
 
-You need ngspice (45), xschem, Magic, KLayout's Python module (in $PYTHON_EXE), iverilog, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is done by `signoff`, which the project needs installed and does not contain. Only SIGNOFF PASS, the last line of `signoff run`, means signed off.
+You need ngspice (45), xschem, Magic, KLayout's Python module (in $PYTHON_EXE), Icarus Verilog (iverilog and vvp, with -g2012), tclsh 8.6 with tcllib, and the IHP SG13G2 kit under PDK_ROOT. The plots need matplotlib. Sign-off is done by `signoff`, which the project needs installed and does not contain. Only SIGNOFF PASS, the last line of `signoff run`, means signed off.

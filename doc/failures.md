@@ -86,3 +86,7 @@ Every deck that ran an explicit op on the extracted filter printed a singular-ma
 ## Passband gain at ff, 85 C, 1.08 V
 
 The review of the redesign found the passband gain at -0.57 dB at ff, bcs, 85 C, 1.08 V against the 0.5 dB row (scratch run of the schematic with the CI corners at -0.27 to -0.39 dB). The cascoded node keeps a positive conductance of 2 to 6% of G, which lowers the DC gain by about 8.7 times that fraction in dB, and at 1.08 V and 85 C the loads and the starved cascode double it. The input transconductors G1 and G3 now have R_s segments 0.52 um wide, 3% more G than G2 and GQ, and the gain reads -0.03 to -0.14 dB at the CI corners and -0.32 dB at that crossing (signoff run of biquad.toml and make crossings, extracted).
+
+## Model HD3 2.5 dB cleaner than the filter
+
+The first model carried each transconductor's curve as a tanh with only the fitted cubic term exact, and read -56.5 dBc at 200 mVpp, 1 MHz, slow, code 12, against the filter's -54.0 dBc (signoff run of biquad.toml, extracted), outside the 2 dB that a linearity record may differ by without a statement. The filter's HD3 is the residue of the input and feedback transconductors' curves cancelling, so the curve's shape beyond the cubic matters. A transient of G1 alone with its outputs held read -51.07 dBc at 200 mVpp, and its static curve with the fitted v^5 term predicts -51.07 dBc, so the curve is static and the missing part was the fifth-order term (the tanh's own is of the other sign). The characterisation now writes quintic1 to quinticq from the same fit, the model's curve holds both terms exactly near zero, and the model reads -55.9 dBc there (model bench at slow, then model/hd3_tb.sv).

@@ -1,0 +1,165 @@
+# saiga-biquad datasheet
+
+saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver: a fully differential second-order Butterworth gm-C lowpass with a 10 MHz -3 dB corner. A 5-bit capacitor code trims the corner to within 2% on the tester, and the code then holds the corner within 5% from 1.08 to 1.32 V and -20 to 85 C. The IP is analog only. It has no clock and no logic of its own: the trim code comes from the chip's register file on five pins, so there is no synthesis or OpenROAD flow for it.
+
+It is delivered as transistor-level schematics (xschem), the drawn integrator (Magic script, GDS built by `make layout`), a tester trim procedure (trim/trim.tcl), a noise-based mismatch analysis tool (mismatch/), and a real-number SystemVerilog model (model/biquad.sv) with per-corner parameters characterised from block runs.
+
+## Block diagram
+
+```
+             +---------- G2 (inverting) -----------+
+             v                                     |
+ in ---> G1 -+--> V1 [C1 = 2C] --> G3 --> V2 [C2 = C] -+---> out
+                                           ^     |
+                                           +-GQ--+  (inverting, damping)
+
+ Integrator 1 = G1 + G2 + cmfb + trim bank   (plus a second bank and the Q capacitor on V1)
+ Integrator 2 = G3 + GQ + cmfb + trim bank
+ A constant-gm reference with a start-up branch biases all four transconductors and both cmfb amplifiers.
+```
+
+The filter's equations, which the model integrates, are
+
+```
+C1(n) dV1/dt = G1 f(vin + vos1) - G2 f(V2) - g1(V1)
+C2(n) dV2/dt = G3 f(V1)        - GQ f(V2) - g2(V2)          C(n) = Cfixed + n Cunit + Cpar
+```
+
+with f each transconductor's tail-limited large-signal curve and g(V) the node's own conductance with its cubic term. w0 = sqrt(G2 G3 / (C1 C2)), and Q is set by C1/C2 = 2 and GQ.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | analog input | differential input, common mode at vcm, driven through the previous stage's output impedance (the benches use 1 kOhm a side) |
+| outp, outn | analog output | differential output (node V2), drives the next integrator's input directly, no buffer |
+| vcm | analog input | common-mode reference, 0.70 V from the chip at every supply |
+| t0 to t4 | digital input | trim code n, CMOS levels at vdd, t4 the MSB, static in operation; 31 is the largest capacitance (lowest corner), 12 is nominal |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| vcm | 0.70 V, independent of vdd |
+| Input level | 200 mVpp differential for the linearity row; larger inputs are limited by the tails (model records below) |
+| Load | the receiver's next integrator stage; the benches load outp and outn with a second drawn integrator |
+| Trim | once on the tester at 27 C and 1.2 V; the code is then static |
+
+## How to trim
+
+The tester procedure is trim/trim.tcl (`trim::search_code`). It runs at 27 C and 1.2 V:
+
+1. Set the code to 12 and measure the -3 dB corner.
+2. Compute the code that brings the corner to 10 MHz from the bank's design values (fixed 0.85 pF, unit 40.5 fF, node 1.163 pF a side), and clamp it to 0..31.
+3. Measure at that code. While the error is more than half a code step and one step towards the target improves it, take that step and measure again.
+4. Keep the best code, and flag it as saturated if the search stopped at code 0 or 31 still outside half a step. Write the code to the chip's register file.
+5. Verify: the last measurement at the chosen code is the trimmed corner, and it is reported with the code.
+
+The corner must be read through the receiver's own next stage, with that path's response divided out. There is no pad or probe on outp or outn: a probe loads V2 alone, changes C2/C1 and trims the die to a wrong code. In CI the trim bench runs this procedure on the transistor filter at every corner and mismatch sample.
+
+## Performance
+
+Every figure below is from `signoff run signoff/biquad.toml` on commit 897e28f (SIGNOFF PASS, 16 of 16 rows and 3 of 3 planted faults, 27 minutes), except damped_cm, which is from `signoff run signoff/integrator.toml` on commit 75b1916 (SIGNOFF PASS, DRC, LVS and its own row). The Netlist column says what was simulated. "Extracted" means the filter with both integrators and the next stage's integrator extracted from the drawn layout (854 wiring capacitors each, capacitance only), and the bias cell and V1's second bank from their schematics with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because those two cells stay schematic. "Model" means the real-number model with the parameters characterised at that corner.
+
+Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C), vcm 0.70 V. Rows with mismatch use fixed-seed samples: 30 for the trim, shape and common-mode rows, 50 for the offset and 100 for the mismatch tool's Monte Carlo.
+
+| Row | Limit | Result | Worst case | Netlist |
+|---|---|---|---|---|
+| trim_accuracy: after the trim procedure, \|f-3dB - 10 MHz\| / 10 MHz | at most 2% | 0.03 to 0.96% | slow, sample 22 | extracted |
+| held_accuracy: trimmed code held over 1.08 to 1.32 V and -20 to 85 C | at most 5% | 0.13 to 1.87% | fast, 85 C, 1.08 V | extracted |
+| cm_low_supply: \|output common mode - vcm\| at 1.08 V | at most 50 mV | 0.2 to 31.3 mV | fast, sample 24 | extracted |
+| passband_gain: gain at 100 kHz | -0.5 to 0.5 dB | -0.14 to -0.03 dB | fast | extracted |
+| linearity: HD3, 200 mVpp differential at 1 MHz | at most -40 dBc | -54.0 dBc | slow | extracted |
+| offset_sigma: untrimmed output offset, Monte Carlo sigma | at most 5 mV | 2.82 to 2.92 mV | fast | extracted |
+| nbma_agreement: noise-based offset sigma against Monte Carlo | at most 20% | 1.2 to 2.0% | slow | extracted |
+| power: supply power after start-up, tt | at most 1.2 mW | 0.66 mW | tt | extracted |
+| noise (stretch): output noise 1 kHz to 10 MHz, from .noise | at most 150 uVrms | 172 to 198 uVrms, missed | fast | extracted |
+| function_typical: -3 dB corner at code 12, tt | 9.5 to 10.5 MHz | 10.20 MHz | tt | extracted |
+| function_corners: 1 MHz over 40 MHz tone, code 12 | at least 18 dB | 21.2 to 26.5 dB | fast | extracted |
+| cmfb_stability: phase margin of each common-mode loop, codes 0 and 31 | at least 45 deg | 65.1 to 83.8 deg | fast | extracted |
+| bias_startup: start-up delay of the reference | at most 10 us | 0.9 to 4.8 us | slow | extracted (bias schematic) |
+| model_agreement: model f-3dB against the transistors', code 12 | at most 3% | 0.60 to 0.67% | slow | model against extracted |
+| butterworth_shape: gain at 5 MHz after trim | -0.51 to -0.01 dB | -0.31 to -0.19 dB | slow, sample 6 | extracted |
+| feedback_transconductance: G2 from its block run, tt | 85 to 105 uS | 94.0 uS | tt | extracted |
+| integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 854 | tt | extracted |
+| damped_cm: damped integrator's output common mode at 1.08 V | at most 30 mV | 6.2 to 25.8 mV | fast | extracted |
+
+The noise row is a stretch goal of the specification and gates nothing. The tails and the loads dominate it, and reaching 150 uVrms would take more capacitance and current.
+
+Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting) fails function_corners (15.4 dB at fast); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.40 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.06 against 16.42 MHz, 2.1%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration.
+
+## Real-number model
+
+model/biquad.sv is the chip-level view. It integrates the two node equations above at a fixed step (parameter STEP, 0.5 ns by default, fourth-order Runge-Kutta), with each transconductor's tail-limited curve (its cubic and fifth-order terms exact near zero), the node's conductance with its cubic term, and C(n) from the code on t0 to t4. Compile it with `iverilog -g2012`.
+
+```
+biquad #(.PARAMS("build/model/params_tt.txt"), .STEP(0.5e-9), .OFFSET_SEED(0))
+  filter (.inp(inp), .inn(inn), .vcm(vcm), .vdd(vdd), .vss(vss),
+          .t0(t0), .t1(t1), .t2(t2), .t3(t3), .t4(t4),
+          .outp(outp), .outn(outn), .out_diff(out_diff), .out_cm(out_cm));
+```
+
+- The ports inp, inn, vcm, vdd, vss and the outputs are `real`; the trim pins are logic. outp and outn sit at vcm plus and minus half of V2; out_diff is V2 and out_cm the output common mode.
+- The parameters come from a file that model/characterize.tcl writes for each corner (build/model/params_CORNER.txt) from block runs on the netlist that signoff simulates: G and the curves from a DC and AC run of the drawn integrator with its outputs held at vcm, the node conductance from a sweep of those outputs, the capacitances from the imaginary part of the admittances near 10 MHz at codes 0, 1, 16 and 31, and the input offset sigma from the noise-based mismatch tool. A plusarg `+params=FILE` overrides PARAMS for every instance of a run.
+- OFFSET_SEED = 0 gives no offset; any other value draws one input offset from the characterised sigma.
+- A trim bit at x or z makes every output NaN and raises an error, once for each change. A supply outside 1.08 to 1.32 V gives one warning.
+- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own: each corner is a parameter file.
+
+## Model against the transistors
+
+From the model bench (model/bench.tcl) in the signoff run named under Performance, at code 12; the transistor figure is the AC corner of the extracted filter at the corner's supply and temperature.
+
+| Corner | Model f-3dB | Transistor f-3dB | Agreement | Halved step moves the corner by | G1, G2 | Input offset sigma |
+|---|---|---|---|---|---|---|
+| tt | 10.145 MHz | 10.206 MHz | 0.60% | 0.006% | 96.5, 94.0 uS | 2.99 mV |
+| slow | 8.601 MHz | 8.659 MHz | 0.67% | 0.005% | 88.7, 86.4 uS | 2.89 mV |
+| fast | 11.915 MHz | 11.991 MHz | 0.63% | 0.009% | 105.0, 102.1 uS | 3.04 mV |
+
+The model reads about 0.6% low at every corner. The drawn bank's code steps are not uniform (its top bit adds about 15 fF a unit differentially against about 12 fF for the lower bits), and the model's C(n) is a straight line fitted through codes 0, 1, 16 and 31, which puts code 12 a fraction of a step off.
+
+## Long records on the model
+
+`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project used the parameter files of the run named under Performance. Model figures, code 12, 1 MHz:
+
+| Input (mVpp differential) | 100 | 200 | 300 | 400 |
+|---|---|---|---|---|
+| HD3 at tt (dBc) | -71.8 | -59.0 | -50.8 | -44.5 |
+| HD3 at slow (dBc) | -68.9 | -55.9 | -47.4 | -40.8 |
+| HD3 at fast (dBc) | -70.1 | -57.7 | -50.1 | -44.3 |
+
+At 200 mVpp and slow the model reads -55.9 dBc against the extracted filter's -54.0 dBc (the linearity row), 1.9 dB cleaner: use the model's distortion as a guide, and the linearity row as the figure. The same records give the model's corner at every code: at tt it runs from 12.59 MHz at code 0 to 7.75 MHz at code 31, where the trim bench of the same run read 12.57 and 7.74 MHz on the transistors (0.13% and 0.19% apart, against 0.60% at code 12, which the straight line through the drawn bank's uneven steps explains).
+
+## Plots
+
+The plots are drawn by `make plots` (doc/plots.py) from the signoff run named under Performance and from the Model records; each names its run in a footnote.
+
+![Response at codes 0, 12 and 31](plot_response.png)
+
+The model's response at codes 0, 12 and 31, with the parameters characterised at tt, slow and fast (model figures, from the Model records).
+
+![Trim error](plot_trim.png)
+
+Error of the trimmed corner at every process corner and mismatch sample, against the 2% row (extracted).
+
+![Held corner](plot_held.png)
+
+The code chosen at 27 C and 1.2 V, held at 1.08 and 1.32 V and -20 and 85 C, against the 5% row (extracted).
+
+![Output offset](plot_offset.png)
+
+Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). The extracted integrator's devices carry Magic's names (x410 and so on). The first sixteen are the input-pair fingers (3.75 um by 0.5 um) of integrator 1's input transconductor G1, about 1.4% of the variance each, and the next are those of its G2 (read from the extracted netlist of that run).
+
+![Drawn integrator](integrator_layout.png)
+
+The drawn integrator, about 192 um by 268 um (made by `make layout`, picture by layout/render.py).
+
+## Known limits
+
+- Output noise is 172 to 198 uVrms against the 150 uVrms stretch goal (above).
+- Q moves from about 0.73 at code 0 to 0.69 at code 31, because the drawn bank's bottom plates load V2 (about 270 fF a side at code 0) while V1's second bank stays schematic. butterworth_shape holds at every corner and sample.
+- At ff, 85 C, 1.08 V the input cascode keeps 115 to 126 mV of Vds, under its Vdsat, and the output common mode sits 23 to 24 mV off vcm without mismatch. Every row is still met there (Crossings, Figures).
+- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 1.9 dB cleaner than the filter's at slow.
