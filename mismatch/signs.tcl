@@ -69,6 +69,9 @@ proc mismatch::checkSigns {setup ranking {count ""}} {
     set netlist [dict get $setup netlist]
     set parameters [dict get $setup parameters]
     set rows [lrange [dict get $ranking rows] 0 $count-1]
+    if {![llength $rows]} {
+        return {}
+    }
     set output "v([dict get $setup positive])-v([dict get $setup negative])"
 
     # Give each checked device a private kit copy

@@ -154,6 +154,17 @@ proc characterize::read_table {path scale vectors grid {complex 0}} {
     return $table
 }
 
+# Read a whole input file or stop with its name
+proc characterize::read_text {path what} {
+    if {![file readable $path]} {
+        error "characterize: cannot read $what $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc characterize::finite {value} {
     return [expr {$value == $value && abs($value) < 1e300}]
 }
@@ -506,12 +517,7 @@ proc characterize::write_parameters {path parameters conditions} {
 
 proc characterize::read_parameters {path} {
     variable parameterNames
-    if {![file readable $path]} {
-        error "characterize: cannot read the parameter file $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path "the parameter file"] \n]
 
     set parameters [dict create]
     set number 0
@@ -543,12 +549,7 @@ proc characterize::read_parameters {path} {
 
 # Process, supply, temperature and vcm of a run's header
 proc characterize::read_conditions {header} {
-    if {![file readable $header]} {
-        error "characterize: cannot read the header $header"
-    }
-    set channel [open $header]
-    set text [read $channel]
-    close $channel
+    set text [read_text $header "the header"]
 
     set conditions [dict create]
     if {[regexp -nocase -line {^\s*\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+?)(_mismatch)?\s*$} $text -> process]} {
@@ -577,12 +578,7 @@ proc characterize::read_conditions {header} {
 
 # Model and size of the filter's Q capacitor, as its instance xcq1p gives them
 proc characterize::q_capacitor {path} {
-    if {![file readable $path]} {
-        error "characterize: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "the filter level"]
 
     # Join continuation lines, then drop comments
     regsub -all {\n\+} $text " " text
