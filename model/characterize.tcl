@@ -1,5 +1,6 @@
 # Block characterisation for the model
 
+package require math::linearalgebra
 source [file join [file dirname [file dirname [file normalize [info script]]]] trim trim.tcl]
 
 namespace eval characterize {
@@ -226,68 +227,37 @@ proc characterize::conductance {table port hz} {
 
 # Fits
 
-# Solve a small linear system by elimination with partial pivoting
-proc characterize::solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $column] == 0} {
-            error "characterize: the fit is singular"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
 # Least squares of y on the given powers of x
-# x is scaled to the largest point first, to keep the normal equations well
+# x is scaled to the largest point first, to keep the design matrix well
 # conditioned when the powers reach v^5.
 proc characterize::fit_powers {xs ys powers} {
     set scale [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
     if {$scale == 0 || [llength $xs] < [llength $powers]} {
         error "characterize: too few points for a fit on the powers $powers"
     }
-    set size [llength $powers]
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach x $xs y $ys {
+
+    set design [lmap x $xs {
         set u [expr {double($x) / $scale}]
-        for {set i 0} {$i < $size} {incr i} {
-            set basis [expr {$u ** [lindex $powers $i]}]
-            lset vector $i [expr {[lindex $vector $i] + $basis * $y}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $basis * $u ** [lindex $powers $j]}]
-            }
+        lmap power $powers {expr {$u ** $power}}
+    }]
+
+    # Project onto a lone power
+    # math::linearalgebra takes a one-column matrix for a vector.
+    if {[llength $powers] == 1} {
+        set norm [math::linearalgebra::dotproduct $design $design]
+        set coefficients [list [expr {[math::linearalgebra::dotproduct $design $ys] / $norm}]]
+    } else {
+        # Solve through the singular values, which show a fit that is singular
+        lassign [math::linearalgebra::determineSVD $design] left singular right
+        if {[tcl::mathfunc::min {*}$singular] <= 1e-12 * [tcl::mathfunc::max {*}$singular]} {
+            error "characterize: the fit on the powers $powers is singular"
         }
+        set projected [math::linearalgebra::matmul [math::linearalgebra::transpose $left] $ys]
+        set weights [lmap value $projected sigma $singular {expr {$value / $sigma}}]
+        set coefficients [math::linearalgebra::matmul $right $weights]
     }
-    return [lmap coefficient [solve $matrix $vector] power $powers {
+
+    return [lmap coefficient $coefficients power $powers {
         expr {$coefficient / double($scale) ** $power}
     }]
 }

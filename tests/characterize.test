@@ -251,9 +251,14 @@ test fit-window "points outside the window are left out" -body {
     expr {[relative [lindex [characterize::fit_odd $grid $values 0.2 {1}] 0] 3e-6] < 1e-12}
 } -result 1
 
-test solve-pivot "a system with a zero leading pivot solves" -body {
-    lmap x [characterize::solve {{0 1} {2 0}} {3 4}] {expr {round($x)}}
-} -result {2 3}
+test fit-singular "a fit whose points cannot separate its powers fails" -body {
+    characterize::fit_powers {0.1 0.1 0.1} {1 2 3} {0 1}
+} -returnCodes error -result "characterize: the fit on the powers 0 1 is singular"
+
+test fit-overdetermined "a noisy line is fitted in the least-squares sense" -body {
+    set fit [characterize::fit_powers {0 1 2 3} {1.1 2.9 5.1 6.9} {0 1}]
+    list [format %.4f [lindex $fit 0]] [format %.4f [lindex $fit 1]]
+} -result {1.0600 1.9600}
 
 # Tables
 
