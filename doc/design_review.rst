@@ -37,8 +37,8 @@ The transconductor later gained a cross-coupled NMOS pair on its outputs, becaus
    * - R5
      - A trim search that resets the circuit could draw a new mismatch sample at each reset and measure two dies.
      - serious
-     - The search runs in one ngspice session, which keeps its draw across alterparam and reset, and changes code, supply and temperature on the live circuit.
-     - trim test suite (two runs at one code with a reset between agree exactly, and a temperature set in the session matches a fresh run)
+     - The search runs in one ngspice session and changes the bits, the supplies and the temperature on the live circuit with no reset, so every point is the same draw.
+     - trim test suite (two runs at one code with other conditions between agree exactly, and a code, supply and temperature set in the session match a fresh run that sets them by alterparam and reset)
    * - R6
      - The model had no source for the node parasitics, which move its corner by more than the 3% agreement row.
      - minor

@@ -334,7 +334,7 @@ proc filter_deck {name temp} {
     return $deck
 }
 
-test filter-reset "two AC runs at one code with a reset between agree exactly" -body {
+test filter-return "two AC runs at one code with other conditions between agree exactly" -body {
     set session [trim::open_session [filter_deck reset 27] $scratch]
     try {
         set first [trim::run_response $session 12 1.2 27]
@@ -347,29 +347,43 @@ test filter-reset "two AC runs at one code with a reset between agree exactly" -
     list [expr {$first eq $second}] [expr {$first ne $other}]
 } -result {1 1}
 
-test filter-temperature "a temperature set in the session matches a fresh run" -body {
+test filter-conditions "a code, supply and temperature set in the session match a fresh run" -body {
     set session [trim::open_session [filter_deck live 27] $scratch]
     try {
-        set live [trim::find_corner [trim::run_response $session 12 1.2 85]]
         set room [trim::find_corner [trim::run_response $session 12 1.2 27]]
+        set live [trim::find_corner [trim::run_response $session 20 1.08 85]]
     } finally {
         trim::close_session $session
     }
 
-    # Fresh run at 85 C straight from the deck
+    # Fresh run at 85 C and 1.08 V, with the code set in the deck's parameters
     set session [trim::open_session [filter_deck fresh 85] $scratch]
     try {
         set path [file join $scratch trim_ac.txt]
         file delete $path
-        trim::send_commands $session [list \
+        trim::send_commands $session [list "alterparam code=20" "alterparam vdd=1.08" reset "option temp=85" \
             "ac dec $trim::pointsPerDecade $trim::sweepStart $trim::sweepStop" \
             "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain"]
         set fresh [trim::find_corner [trim::read_response $path]]
     } finally {
         trim::close_session $session
     }
-    puts "85 C in session $live Hz, fresh $fresh Hz, 27 C $room Hz"
-    list [expr {$live == $fresh}] [expr {$live != $room}]
+    puts "code 20, 1.08 V, 85 C in session $live Hz, fresh $fresh Hz; code 12, 1.2 V, 27 C $room Hz"
+    list [expr {abs($live / $fresh - 1) < 1e-9}] [expr {abs($live / $room - 1) > 0.05}]
 } -result {1 1}
+
+test filter-stored "a response measured twice in one session is simulated once" -body {
+    set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+    try {
+        set first [trim::measure_session $session 1.2 27 12]
+        set count [llength [glob -nocomplain -directory $scratch trim_ac.txt]]
+        file delete [file join $scratch trim_ac.txt]
+        set second [trim::measure_session $session 1.20 27.0 12]
+        set written [file exists [file join $scratch trim_ac.txt]]
+    } finally {
+        trim::close_session $session
+    }
+    list [expr {$first == $second}] $count $written
+} -result {1 1 0}
 
 cleanupTests

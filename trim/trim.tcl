@@ -289,17 +289,28 @@ proc trim::send_commands {session commands} {
 }
 
 # AC response of the live circuit at one code, supply and temperature
+# The bits and supplies are the fixture's sources (et0 to et4, vsup, vsupl),
+# changed in place: a reset would reparse the deck for no gain and double the
+# time of each point.
 proc trim::run_response {session code vdd temp} {
     variable sweepStart
     variable sweepStop
     variable pointsPerDecade
+    variable codeMax
     upvar #0 $session state
 
     set path [file join [dict get $state work] trim_ac.txt]
     file delete $path
 
-    # Change the circuit, then set the temperature, which reset restores to the deck's
-    set commands [list "alterparam code=$code" "alterparam vdd=$vdd" reset "option temp=$temp"]
+    # Set the bits, the supplies and the temperature
+    if {![string is integer -strict $code] || $code < 0 || $code > $codeMax} {
+        error "trim: code '$code' lies outside 0 to $codeMax"
+    }
+    set commands {}
+    for {set bit 0} {(1 << $bit) <= $codeMax} {incr bit} {
+        lappend commands "alter @et$bit\[gain\]=[expr {($code >> $bit) & 1}]"
+    }
+    lappend commands "alter vsup dc=$vdd" "alter vsupl dc=$vdd" "option temp=$temp"
     lappend commands "ac dec $pointsPerDecade $sweepStart $sweepStop" \
         "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain" "destroy all"
     if {[catch {send_commands $session $commands} message]} {
@@ -308,19 +319,31 @@ proc trim::run_response {session code vdd temp} {
     return [read_response $path]
 }
 
-# Responses are kept by code, supply and temperature for the session's own figures.
+# Responses are kept by code, supply and temperature, and a stored one is
+# used again rather than simulated twice.
 proc trim::measure_session {session vdd temp code} {
     upvar #0 $session state
-    set response [run_response $session $code $vdd $temp]
-    dict set state responses [list $code $vdd $temp] $response
+    set key [response_key $code $vdd $temp]
+    if {[dict exists $state responses $key]} {
+        set response [dict get $state responses $key]
+        set how "stored"
+    } else {
+        set response [run_response $session $code $vdd $temp]
+        dict set state responses $key $response
+        set how "gives"
+    }
     set hz [find_corner $response]
-    puts [format "trim: code %d at %g V and %g C gives %.4f MHz" $code $vdd $temp [expr {$hz / 1e6}]]
+    puts [format "trim: code %d at %g V and %g C %s %.4f MHz" $code $vdd $temp $how [expr {$hz / 1e6}]]
     return $hz
+}
+
+proc trim::response_key {code vdd temp} {
+    return [list $code [expr {double($vdd)}] [expr {double($temp)}]]
 }
 
 proc trim::stored_response {session code vdd temp} {
     upvar #0 $session state
-    set key [list $code $vdd $temp]
+    set key [response_key $code $vdd $temp]
     if {![dict exists $state responses $key]} {
         error "trim: no response was measured at code $code, $vdd V and $temp C"
     }
@@ -371,6 +394,8 @@ proc trim::write_deck {path header netlist root} {
     puts $channel "* Trim search on the transistor filter"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
+    puts $channel "* Start each operating point at gmin stepping"
+    puts $channel ".option noopiter"
     foreach level {spice/biquad.spice benches/fixture.spice} {
         set file [file join $root $level]
         if {![file readable $file]} {
