@@ -13,7 +13,10 @@ xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
 * Both tones are harmonics of 1 MHz, so one fourier of the last period reads each.
-.tran 0.5n 4u 0 0.5n
+* The first period lets the filter settle, about 45 time constants of its poles.
+* The 0.5 ns step holds the 40 MHz tone to 50 points a period; 1 ns reads
+* 0.3 dB high at the fast corner.
+.tran 0.5n 2u 0 0.5n
 .control
 set fourgridsize=4000
 set nfreqs=41

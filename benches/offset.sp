@@ -8,8 +8,8 @@ rinn vcm_src inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
+* Read the operating point that the headroom include ran
 .control
-op
 let offset_mv = 1000*(v(outp) - v(outn))
 print offset_mv
 .endc

@@ -26,7 +26,10 @@ xhnext holdp holdn hnextn hnextp hnextp hnextn vcm hvbn hvbp hcmc hcmc t0 t1 t2 
 .control
 set noaskquit
 save v(vdda) v(vddh) v(xramp.xcore.xbias.rb) v(xhold.xcore.xbias.rb)
-tran 10n 40u uic
+* The run lasts 40 us so that a reference which misses the 10 us row still
+* settles before its final current is read. Steps of up to 500 ns suffice,
+* because the edges of both starts set their own steps.
+tran 10n 40u 0 500n uic
 
 * Take the reference current from the voltage on its resistor
 * A reference that never starts prints 1000 us, so it can never read as 0.
