@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 
 import matplotlib
@@ -67,8 +68,58 @@ def read_csv(path, columns):
 
 # Run names
 
+def git(folder, *arguments):
+    try:
+        result = subprocess.run(["git", "-C", folder, *arguments], capture_output=True, text=True)
+    except OSError as error:
+        raise DataError(f"cannot run git in {show(folder)} ({error})")
+    if result.returncode != 0:
+        raise DataError(f"git {' '.join(arguments)} failed in {show(folder)}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def checkout(path):
+    # Find the checkout that holds a path, its commit and whether it has uncommitted changes
+    folder = path if os.path.isdir(path) else os.path.dirname(path)
+    if not os.path.isdir(folder):
+        raise DataError(f"{show(path)} does not exist")
+    try:
+        top = git(folder, "rev-parse", "--show-toplevel")
+    except DataError as error:
+        raise DataError(f"{show(path)} lies in no git checkout, so the plots cannot name it ({error})")
+    commit = git(top, "rev-parse", "--short", "HEAD")
+    changed = git(top, "status", "--porcelain") != ""
+    return top, commit + (" with uncommitted changes" if changed else "")
+
+
+def inside(path, top):
+    # Name a file by its path inside its checkout, never by an absolute path
+    relative = os.path.relpath(os.path.realpath(path), os.path.realpath(top))
+    if relative == os.pardir or relative.startswith(os.pardir + os.sep):
+        raise DataError(f"{show(path)} lies outside the checkout {show(top)}")
+    return relative
+
+
+def name_file(path):
+    # Name a file that a record gives by its absolute path, through the checkout that holds it
+    if not os.path.isabs(path):
+        return path
+    folder = os.path.dirname(path)
+    while not os.path.isdir(folder):
+        folder = os.path.dirname(folder)
+    top, _ = checkout(folder)
+    return inside(path, top)
+
+
+def describe_records(records, run_top):
+    top, commit = checkout(records)
+    if os.path.realpath(top) == os.path.realpath(run_top):
+        return inside(records, top)
+    return f"{inside(records, top)} of another checkout, at commit {commit}"
+
+
 def describe_run(folder, values):
-    # Name the signoff run from its report
+    # Name the signoff run by the commit of the checkout that holds it
     path = os.path.join(folder, "report.json")
     try:
         report = json.loads(read_text(path))
@@ -77,10 +128,12 @@ def describe_run(folder, values):
     for key in ("name", "version", "verdict"):
         if key not in report:
             raise DataError(f"{show(path)} names no {key}")
-    parts = [f"signoff run of {report['name']} in {show(folder)}"]
-    for key in ("commit", "date"):
-        if report.get(key):
-            parts.append(f"{key} {report[key]}")
+    top, commit = checkout(folder)
+    parts = [f"signoff run of {report['name']} in {inside(folder, top)}", f"commit {commit}"]
+    if report.get("commit") and not commit.startswith(str(report["commit"])[:7]):
+        parts.append(f"report names commit {report['commit']}")
+    if report.get("date"):
+        parts.append(f"date {report['date']}")
     if "date" not in report:
         written = datetime.datetime.fromtimestamp(os.path.getmtime(path))
         parts.append(f"report written {written:%Y-%m-%d %H:%M}")
@@ -92,7 +145,7 @@ def describe_run(folder, values):
         raise DataError(f"{show(os.path.join(folder, 'spec', 'values.csv'))} holds no integrator_extracted row, "
                         "so the netlist of its figures is unknown")
     netlist = "filter with its integrators extracted" if min(counts) >= 1 else "filter with schematic integrators"
-    return report, ", ".join(parts), netlist
+    return report, ", ".join(parts), netlist, top
 
 
 def row_limit(report, row, bound):
@@ -169,9 +222,10 @@ def read_offsets(folder):
 
 def read_ranking(folder):
     # Take the ranking table and its summary from the mismatch log at tt
+    # A device name can hold spaces, so the five numbers are taken from the right.
     path = os.path.join(folder, "spec", "mismatch", "tt", "command.log")
     lines = read_text(path).splitlines()
-    header = ["instance", "sigma_mV", "share_%", "threshold_mV", "current_mV"]
+    header = ["device", "fingers", "sigma_mV", "share_%", "threshold_mV", "current_mV"]
     starts = [index for index, line in enumerate(lines) if line.split() == header]
     if len(starts) != 1:
         raise DataError(f"{show(path)} holds {len(starts)} ranking tables, not one")
@@ -182,9 +236,9 @@ def read_ranking(folder):
         if lines[index].startswith("threshold share"):
             summary = lines[index].strip()
             break
-        if len(words) != 5:
+        if len(words) < 6 or not words[-5].isdigit():
             raise DataError(f"{show(path)}:{index + 1}: cannot read the ranking line '{lines[index]}'")
-        rows.append([words[0]] + [number(word, path, index + 1) for word in words[1:]])
+        rows.append([" ".join(words[:-5]), int(words[-5])] + [number(word, path, index + 1) for word in words[-4:]])
     if summary is None or not re.fullmatch(
             r"threshold share [0-9.]+%, current-factor share [0-9.]+%, output sigma [0-9.]+ mV", summary):
         raise DataError(f"{show(path)}: the ranking has no line 'threshold share ... output sigma ... mV'")
@@ -211,6 +265,9 @@ def read_params_header(folder, corner):
         named.append(found[0])
     if not re.match(rf"corner {corner}\b", named[0]):
         raise DataError(f"{show(path)} has no header line 'corner {corner}'")
+    words = named[1].split(maxsplit=1)
+    if len(words) == 2:
+        named[1] = f"netlist {name_file(words[1])}"
     return "; ".join(named)
 
 
@@ -249,7 +306,7 @@ def save(figure, path):
     print(f"wrote {show(path)} ({os.path.getsize(path) // 1024} kB)")
 
 
-def plot_response(path, curves, headers, records):
+def plot_response(path, curves, headers, records_name):
     figure, axes = plt.subplots(figsize=SIZE)
     styles = {0: "-", 12: "--", 31: ":"}
     for corner in [corner for corner in CORNERS if corner in curves]:
@@ -265,7 +322,7 @@ def plot_response(path, curves, headers, records):
     axes.set_title("Model response at trim codes 0, 12 and 31 (real-number model)", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, ncol=len(curves), loc="lower left")
-    notes = [f"model records in {show(records)}, parameters characterised per corner"]
+    notes = [f"model records in {records_name}, parameters characterised per corner"]
     notes += [f"{corner}: {headers[corner]}" for corner in CORNERS if corner in headers]
     figure.subplots_adjust(bottom=0.14 + 0.035 * len(notes), top=0.92)
     footnote(figure, *notes)
@@ -333,10 +390,10 @@ def plot_offset(path, offsets, ranking, summary, run, netlist):
     # Show the top of the ranking beside it
     table.axis("off")
     table.set_title("Largest mismatch contributors at tt", fontsize=10)
-    cells = [[name, f"{sigma:.3f}", f"{share:.2f}"]
-             for name, sigma, share, _, _ in ranking[:RANKING_ROWS]]
-    drawn = table.table(cellText=cells, colLabels=["instance", "sigma (mV)", "share (%)"],
-                        loc="upper center", colWidths=[0.6, 0.22, 0.2])
+    cells = [[name, f"{fingers}", f"{sigma:.3f}", f"{share:.2f}"]
+             for name, fingers, sigma, share, _, _ in ranking[:RANKING_ROWS]]
+    drawn = table.table(cellText=cells, colLabels=["device", "fingers", "sigma (mV)", "share (%)"],
+                        loc="upper center", colWidths=[0.58, 0.14, 0.16, 0.14])
     drawn.auto_set_font_size(False)
     drawn.set_fontsize(6)
     drawn.scale(1.0, 1.15)
@@ -359,7 +416,8 @@ def main():
     # Read every input before drawing
     print(f"reading {show(signoff)} and {show(records)}")
     values_path, values = read_values(signoff)
-    report, run, netlist = describe_run(signoff, values)
+    report, run, netlist, top = describe_run(signoff, values)
+    records_name = describe_records(records, top)
     trim = read_trim(values_path, values)
     conditions, held = read_held(values_path, values)
     trim_limit = row_limit(report, "trim_accuracy", "at most")
@@ -370,7 +428,7 @@ def main():
 
     # Draw the plots
     os.makedirs(arguments.out, exist_ok=True)
-    plot_response(os.path.join(arguments.out, "plot_response.png"), curves, headers, records)
+    plot_response(os.path.join(arguments.out, "plot_response.png"), curves, headers, records_name)
     plot_trim(os.path.join(arguments.out, "plot_trim.png"), trim, trim_limit, run, netlist)
     plot_held(os.path.join(arguments.out, "plot_held.png"), conditions, held, held_limit, run, netlist)
     plot_offset(os.path.join(arguments.out, "plot_offset.png"), offsets, ranking, summary, run, netlist)

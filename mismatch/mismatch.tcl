@@ -16,6 +16,7 @@ namespace eval mismatch {
     variable elementLetters {a b c d e f g h i j k l m n o p q r s t u v w x y z}
     variable dotCards {.subckt .ends .include .inc .lib .endl .param .option .options .model .global .end
         .temp .ic .nodeset .func .csparam .title .if .else .elseif .endif}
+    variable filterInstance xdut
 }
 
 package provide mismatch 1.0
@@ -39,6 +40,7 @@ proc mismatch::locateParts {script} {
 # Load the parts
 set mismatch::folder [mismatch::locateParts [info script]]
 source [file join $mismatch::folder netlist.tcl]
+source [file join $mismatch::folder devices.tcl]
 source [file join $mismatch::folder wrapper.tcl]
 source [file join $mismatch::folder spice.tcl]
 source [file join $mismatch::folder estimate.tcl]
@@ -52,7 +54,11 @@ proc mismatch::analyse {options} {
     # Estimate from the pseudo-noise run
     set start [cpuSeconds]
     set noise [estimate $setup]
-    set ranking [rankSources [dict get $noise sources]]
+    set names {}
+    if {[dict exists $setup matches]} {
+        set names [deviceNames $setup [lmap source [dict get $noise sources] {lindex $source 0}]]
+    }
+    set ranking [rankSources [dict get $noise sources] $names]
     set estimateCpu [expr {[cpuSeconds] - $start}]
     printRanking $ranking
 
@@ -75,12 +81,13 @@ proc mismatch::analyse {options} {
 
 # Write the top level of the filter bench: fixture, input held at vcm and the filter
 proc mismatch::writeFilterTop {path root} {
+    variable filterInstance
     set lines [list \
         ".include [file join $root benches fixture.spice]" \
         "vmm_drive mm_drive 0 dc {vcm} ac 1" \
         "rmm_inp mm_drive inp 1k" \
         "rmm_inn mm_drive inn 1k" \
-        "xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad"]
+        "$filterInstance inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad"]
     set channel [open $path w]
     puts $channel "* Filter with its input held at vcm"
     puts $channel [join $lines \n]
@@ -112,6 +119,11 @@ proc mismatch::readOptions {arguments defaults} {
         }
         if {$key in {netlist top}} {
             dict lappend options ${key}s $value
+        } elseif {$key eq "drawn"} {
+            if {![regexp {^([^=]+)=(.+)$} $value -> cell schematic]} {
+                error "-drawn takes CELL=SCHEMATIC, not $value"
+            }
+            dict set options drawn $cell $schematic
         } else {
             dict set options $key $value
         }
@@ -124,7 +136,9 @@ proc mismatch::main {arguments} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set arguments [lassign $arguments command]
     set defaults [dict create kit "" header "" netlist "" top "" netlists {} tops {} output outp,outn \
-        input vmm_drive dir "" check 3 samples 0]
+        input vmm_drive dir "" check 3 samples 0 drawn {}]
+    # The integrator is drawn, and its schematic netlist names its extracted devices
+    set drawn [list integrator [file join $root build netlist integrator.spice]]
     switch -- $command {
         bench {
             foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -132,7 +146,7 @@ proc mismatch::main {arguments} {
                     error "$name is not set, so this is not a signoff run"
                 }
             }
-            set options [readOptions $arguments [dict merge $defaults {samples 100}]]
+            set options [readOptions $arguments [dict merge $defaults [list samples 100 drawn $drawn]]]
             set dir [file normalize $::env(SIGNOFF_DIR)]
             dict set options dir $dir
             dict set options header $::env(SIGNOFF_HEADER)
@@ -140,7 +154,7 @@ proc mismatch::main {arguments} {
             dict set options tops [list [writeFilterTop [file join $dir filter_top.spice] $root]]
         }
         rank {
-            set options [readOptions $arguments [dict merge $defaults [list dir [file join $root build mismatch rank]]]]
+            set options [readOptions $arguments [dict merge $defaults [list dir [file join $root build mismatch rank] drawn $drawn]]]
             set dir [file normalize [dict get $options dir]]
             file mkdir $dir
             dict set options dir $dir
@@ -166,7 +180,7 @@ proc mismatch::main {arguments} {
             }
         }
         default {
-            error "usage: mismatch.tcl bench | rank ?-dir DIR? | estimate -header FILE -netlist FILE ?-top FILE? -dir DIR ?-output P,N? ?-input SOURCE? ?-check N? ?-samples N? ?-kit DIR?"
+            error "usage: mismatch.tcl bench | rank ?-dir DIR? | estimate -header FILE -netlist FILE ?-top FILE? -dir DIR ?-drawn CELL=SCHEMATIC? ?-output P,N? ?-input SOURCE? ?-check N? ?-samples N? ?-kit DIR?"
         }
     }
     dict set options output [split [dict get $options output] ,]

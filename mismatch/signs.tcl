@@ -166,6 +166,13 @@ proc mismatch::checkSigns {setup ranking {count ""}} {
             set measured [expr {[dict get $values mm_kit_${kind}_$index] - [dict get $values mm_nominal]}]
             set line [format "%s %s: pseudo-source %+.5f mV, kit %s shift %+.5f mV" \
                 $path $label [expr {1e3 * $expected}] $parameter [expr {1e3 * $measured}]]
+            if {[dict get $row name] ne $path} {
+                if {[dict get $row instances] > 1} {
+                    append line ", one of the [dict get $row instances] instances of [dict get $row name]"
+                } else {
+                    append line ", [dict get $row name]"
+                }
+            }
             lappend results $line
             if {$expected == 0.0 || $measured == 0.0} {
                 lappend failures "$line, no effect to compare"

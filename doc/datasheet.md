@@ -151,7 +151,7 @@ The code chosen at 27 C and 1.2 V, held at 1.08 and 1.32 V and -20 and 85 C, aga
 
 ![Output offset](plot_offset.png)
 
-Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). The extracted integrator's devices carry Magic's names (x410 and so on). The first sixteen are the input-pair fingers (3.75 um by 0.5 um) of integrator 1's input transconductor G1, about 1.4% of the variance each, and the next are those of its G2 (read from the extracted netlist of that run).
+Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). Each row of the ranking is one device of the schematic, named by its instance in the filter and its name on the sheet (xint1.xgma M1 is the input device M1 of integrator 1's input transconductor G1). A row sums the variance of every finger that the layout draws for its device and gives their count.
 
 ![Drawn integrator](integrator_layout.png)
 
