@@ -10,7 +10,8 @@ rinn srcn inn 1k
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
-.tran 2n 5u 0 2n
+* The first period lets the filter settle, and fourier reads the second.
+.tran 2n 2u 0 2n
 .control
 set fourgridsize=2000
 run

@@ -10,7 +10,10 @@ xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
 .include benches/headroom.spice
 
 * The next stage has a supply of its own, so only vsup is counted.
-.tran 20n 40u
-.meas tran supply_ua avg par('-i(vsup)*1e6') from=35u to=40u
+* The start-up row bounds the reference at 10 us after vdd reaches 90% (9 us),
+* so the current has settled by 20 us. Steps of up to 500 ns only carry the
+* settled level, and the start-up edges set their own steps.
+.tran 20n 25u 0 500n
+.meas tran supply_ua avg par('-i(vsup)*1e6') from=20u to=25u
 .meas tran power_mw param='supply_ua*vdd/1000'
 .end
