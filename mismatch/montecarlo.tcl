@@ -9,7 +9,9 @@ proc mismatch::runMonteCarlo {setup samples} {
     set dir [dict get $setup dir]
     set netlist [netlistText [dict get $setup netlist]]
     set output "v([dict get $setup positive])-v([dict get $setup negative])"
-    set control [list .control "set numdgt=12" op "let mm_offset = $output" "print mm_offset" .endc]
+    # Start each sample's operating point at gmin stepping, because direct
+    # Newton fails on the filter and costs about 1.8 s a sample
+    set control [list ".option noopiter" .control "set numdgt=12" op "let mm_offset = $output" "print mm_offset" .endc]
     set pending {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set deck [writeDeck [file join $dir sample$seed.sp] "Monte Carlo sample $seed" \

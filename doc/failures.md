@@ -90,3 +90,15 @@ The review of the redesign found the passband gain at -0.57 dB at ff, bcs, 85 C,
 ## Model HD3 2.5 dB cleaner than the filter
 
 The first model carried each transconductor's curve as a tanh with only the fitted cubic term exact, and read -56.5 dBc at 200 mVpp, 1 MHz, slow, code 12, against the filter's -54.0 dBc (signoff run of biquad.toml, extracted), outside the 2 dB that a linearity record may differ by without a statement. The filter's HD3 is the residue of the input and feedback transconductors' curves cancelling, so the curve's shape beyond the cubic matters. A transient of G1 alone with its outputs held read -51.07 dBc at 200 mVpp, and its static curve with the fitted v^5 term predicts -51.07 dBc, so the curve is static and the missing part was the fifth-order term (the tanh's own is of the other sign). The characterisation now writes quintic1 to quinticq from the same fit, the model's curve holds both terms exactly near zero, and the model reads -55.9 dBc there (model bench at slow, then model/hd3_tb.sv).
+
+## Start-up delay moved by a solver option
+
+To cut the time of each operating point, noopiter was first added to the filter configuration's simulator options, which apply to every deck. The start-up bench's held case at slow then read 10.79 us against its 10 us row, where it had read 4.80 us (signoff sim of the startup bench at slow). That case starts its transient with uic from an .ic that sets only the reference's own nodes. With noopiter ngspice solves the other nodes at time zero by gmin stepping instead of taking them at zero, so the held filter started from another state and took 6 us longer to leave it. noopiter now stands only in the headroom include, which every op and AC deck reads and the startup deck does not, and in the trim and mismatch decks, which start no transient. The delay from a held start depends on the state of the nodes that the .ic leaves free, so the held case's 4.8 us margin at slow is a figure of the bench's start state as much as of the reference.
+
+## Function bench step too coarse
+
+Halving the two-tone transient to 2 us kept the rejection at the fast corner at 21.153 dB, but a 1 ns step in place of 0.5 ns read 21.463 dB, 0.31 dB high, because the 40 MHz tone then has only 25 points a period. The bench keeps its 0.5 ns step (signoff sim of the function bench at fast).
+
+## Device noise totals reading high
+
+The first split of the output noise by device group took each device's onoise_total_<device> vector from a .noise run with a summary count. For every device of an OSDI model (the PSP transistors and the r3_cmc resistors) ngspice 45 adds to that total the first part's input-referred noise, so the totals of the filter at tt add up to 258.7 uV against 186.9 uV of onoise_total. The noise bench now sums each device's parts as power, which equals onoise_total to 14 digits, and uses the device's total only as an upper bound.
