@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac function trim cm offset hd3 power noise stability startup mismatch model
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout extracted benches ranking crossings records plots test check clean
+.PHONY: all netlists layout extracted demo benches ranking crossings records plots test check clean
 
-all: netlists layout benches ranking
+all: netlists layout demo
 
 netlists: $(NETLISTS) build/netlist/transconductor_in.spice build/netlist/integrator.spice
 
@@ -53,6 +53,17 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# Show the filter at the typical corner: its response, one trimmed die and
+# the mismatch ranking
+demo: netlists layout extracted
+	@echo "== response at tt, nominal code"
+	signoff sim signoff/biquad.toml ac --corner tt --samples 0 --out build/sim/demo_ac
+	@echo "== trim of the nominal die at tt, 27 C and 1.2 V"
+	signoff sim signoff/biquad.toml trim --corner tt --samples 0 --at vdd=1.2 --at temp=27 --out build/sim/demo_trim
+	@cat build/sim/demo_trim/spec/trim/*/command.log
+	@echo "== mismatch ranking at tt"
+	$(MAKE) --no-print-directory ranking
 
 # Run every bench once at the typical corner
 # A bench that misses a row or fails a run is named at the end; the verdict

@@ -7,7 +7,8 @@ namespace eval mismatch {
     # Every pseudo-noise resistor is held at 27 C, whatever the run's temperature
     variable noiseKelvin 300.15
     variable frequency 1e3
-    variable maxProcesses 2
+    # Monte Carlo samples run at once; the sign check runs alone before them
+    variable maxProcesses 4
     variable devices {sg13_lv_nmos nmos sg13_lv_pmos pmos}
     # Sign of the internal gate's move for a positive threshold draw (the kit's delvto raises |Vt| of both types)
     variable gateShift {nmos -1 pmos 1}

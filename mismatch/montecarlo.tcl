@@ -1,6 +1,6 @@
 # Monte Carlo of the output offset
 
-# Run fixed-seed Monte Carlo samples, two ngspice processes at a time
+# Run fixed-seed Monte Carlo samples, maxProcesses ngspice processes at a time
 proc mismatch::runMonteCarlo {setup samples} {
     variable maxProcesses
     variable pending
