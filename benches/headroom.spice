@@ -5,6 +5,7 @@
 * quantities are read from the bias cell alone, which stays schematic.
 * Reads the filter instance from the variable filter, xdut.xcore unless a
 * control block before this include sets it.
+
 * Start each operating point at gmin stepping, because the direct Newton
 * attempt fails on this filter and costs about 1.8 s. A deck that starts with
 * uic must not include this file: noopiter then solves the start instead.

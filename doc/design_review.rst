@@ -171,3 +171,23 @@ The plan as built, the next two steps of work and the landed circuit were read o
      - pair_vds_mv in the headroom print of every deck at 1.08 V
 
 Checked without a fault in the redesign: the held drift at both extra passive crossings (-1.7% to +0.9%), start-up in every case (5.3 us at most), the start-up device once running (7.5 pA), no second stable state of the reference or the cascode bias, the common-mode loop's margin (62 to 85 degrees), HD3 (-53.9 dBc at slow, -45.4 dBc at the worst crossing), the offset sigma (2.65 to 2.86 mV), the current injected into R_s's midpoint (about 0.1 mV of offset, common-mode noise), and the mismatch tool's agreement (2.6 to 3.5%).
+
+Third round
+-----------
+
+The plan's next step, the noise from the unused power budget, was read against its budgets by hand calculation, with the logs of the landed sign-off run. Its cases 15 to 18 and 20 belong to the noise redesign and to V1's drawn bank, and join this table with the runs that cover them. Case N19 is the CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N19
+     - Shortening the common-mode transient alone cannot bring CI under 30 minutes. The spec group took 2,016 s and the faults 414 s, and the cm transient cannot go below about 25 us (9 us to 90% of vdd, the start-up row's 10 us and a window), which saves about 1,900 CPU s of the 13,580 that the six longest benches used.
+     - serious
+     - Each bench was cut to what its measurement needs, and the cut is said in the deck: the trim session changes bits, supplies and temperature in place with no reset and reuses a stored response, the offset reads the headroom's operating point, the cm and power transients stop at 25 us, the function and HD3 transients at 2 us, and every operating point outside the startup bench starts at gmin stepping. The Monte Carlo runs four samples at once. The budget stands in the README (CI time).
+     - signoff run of biquad.toml on commit b783e39 in the work tree: spec group 1,005 s, faults 173 s, ngspice CPU of the spec group about 5,000 s, every row as before

@@ -245,7 +245,10 @@ proc records::write_document {path headers hd3 f3db signoff run} {
         (model/biquad.sv) with the parameters characterised at that corner, read from these files:" ""
     set rows {}
     foreach corner $corners {
-        lappend rows [list $corner [show [dict get $headers $corner path]] [join [dict get $headers $corner lines] ", "]]
+        set header [lmap line [dict get $headers $corner lines] {
+            expr {[regexp {^netlist (\S+)$} $line -> netlist] ? "netlist [show $netlist]" : $line}
+        }]
+        lappend rows [list $corner [show [dict get $headers $corner path]] [join $header ", "]]
     }
     lappend lines [table {Corner {Parameter file} Header} $rows] ""
 

@@ -63,7 +63,7 @@ The corner must be read through the receiver's own next stage, with that path's 
 
 ## Performance
 
-Every figure below is from `signoff run signoff/biquad.toml` on commit 897e28f (SIGNOFF PASS, 16 of 16 rows and 3 of 3 planted faults, 27 minutes), except damped_cm, which is from `signoff run signoff/integrator.toml` on commit 75b1916 (SIGNOFF PASS, DRC, LVS and its own row). The Netlist column says what was simulated. "Extracted" means the filter with both integrators and the next stage's integrator extracted from the drawn layout (854 wiring capacitors each, capacitance only), and the bias cell and V1's second bank from their schematics with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because those two cells stay schematic. "Model" means the real-number model with the parameters characterised at that corner.
+Every figure below is from `signoff run signoff/biquad.toml` on commit b783e39 in the work tree (SIGNOFF PASS, 16 of 16 rows and 3 of 3 planted faults, 20 minutes), except damped_cm, which is from `signoff run signoff/integrator.toml` on the same work tree (SIGNOFF PASS, DRC, LVS and its own row). The Netlist column says what was simulated. "Extracted" means the filter with both integrators and the next stage's integrator extracted from the drawn layout (854 wiring capacitors each, capacitance only), and the bias cell and V1's second bank from their schematics with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because those two cells stay schematic. "Model" means the real-number model with the parameters characterised at that corner.
 
 Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C), vcm 0.70 V. Rows with mismatch use fixed-seed samples: 30 for the trim, shape and common-mode rows, 50 for the offset and 100 for the mismatch tool's Monte Carlo.
 
@@ -88,9 +88,9 @@ Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, 
 | integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 854 | tt | extracted |
 | damped_cm: damped integrator's output common mode at 1.08 V | at most 30 mV | 6.2 to 25.8 mV | fast | extracted |
 
-The noise row is a stretch goal of the specification and gates nothing. The tails and the loads dominate it, and reaching 150 uVrms would take more capacitance and current.
+The noise row is a stretch goal of the specification and gates nothing. The noise bench splits the output noise power by device group from each device's noise parts in the same run. At tt the fixed loads give 40.6%, the tails 29.7%, the controlled loads 14.9%, R_s 10.6%, the input pairs 3.4% and the bench's source resistors 0.8%, and the flicker parts of all devices together 4.7% (slow and fast within 2.5 points of these). Reaching 150 uVrms would take more capacitance and more current density in the loads and tails.
 
-Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting) fails function_corners (15.4 dB at fast); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.40 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.06 against 16.42 MHz, 2.1%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration.
+Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting) fails function_corners (14.8 dB at fast); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.40 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.06 against 16.42 MHz, 2.1%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration.
 
 ## Real-number model
 
@@ -123,7 +123,7 @@ The model reads about 0.6% low at every corner. The drawn bank's code steps are 
 
 ## Long records on the model
 
-`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project used the parameter files of the run named under Performance. Model figures, code 12, 1 MHz:
+`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on the commit of the run named under Performance. Model figures, code 12, 1 MHz:
 
 | Input (mVpp differential) | 100 | 200 | 300 | 400 |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ The code chosen at 27 C and 1.2 V, held at 1.08 and 1.32 V and -20 and 85 C, aga
 
 ![Output offset](plot_offset.png)
 
-Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). Each row of the ranking is one device of the schematic, named by its instance in the filter and its name on the sheet (xint1.xgma M1 is the input device M1 of integrator 1's input transconductor G1). A row sums the variance of every finger that the layout draws for its device and gives their count.
+Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). Each row of the ranking is one device of the schematic, named by its instance in the filter and its name on the sheet (xint1.xgma M1 is the input device M1 of integrator 1's input transconductor G1). A row sums the variance of every finger that the layout draws for its device and gives their count. Devices that connect to the same nets, such as the loads of G1 and G2 on V1, cannot be told apart and share one row. In the run named under Performance the tails MT1 and MT2 of integrator 1's two transconductors lead with 12.5 to 12.7% of the output variance each, then its input devices M1 and M2 with 10.9 to 11.5% each; the controlled and fixed loads follow with under 1.4% a row.
 
 ![Drawn integrator](integrator_layout.png)
 
