@@ -101,7 +101,7 @@ records: netlists layout
 # Draw the datasheet's plots from the last signoff run and the model records
 plots:
 	$(PYTHON_EXE) -c 'import matplotlib' 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
-	$(PYTHON_EXE) doc/plots.py
+	$(PYTHON_EXE) doc/plots.py $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 check: test
 	@for config in $(CONFIGS); do \

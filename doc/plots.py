@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import os
@@ -118,8 +119,33 @@ def describe_records(records, run_top):
     return f"{inside(records, top)} of another checkout, at commit {commit}"
 
 
-def describe_run(folder, values):
-    # Name the signoff run by the commit of the checkout that holds it
+def run_commit(report, top, named):
+    # Check the run's tracked inputs against the commit that it is said to be of
+    # report.json keeps a hash of each deck and include that the run read, so a
+    # checkout that has moved on since the run is caught here.
+    commit = git(top, "rev-parse", "--short", named or "HEAD")
+    tracked = set(git(top, "ls-files").splitlines())
+    inputs = {path: digest for path, digest in report.get("inputs", {}).items() if path in tracked}
+    if not inputs:
+        raise DataError("report.json lists no tracked input, so the run's commit cannot be checked")
+    changed = []
+    for path, digest in sorted(inputs.items()):
+        try:
+            text = subprocess.run(["git", "-C", top, "show", f"{commit}:{path}"], capture_output=True,
+                                  check=True).stdout
+        except subprocess.CalledProcessError:
+            changed.append(path)
+            continue
+        if hashlib.sha256(text).hexdigest() != digest:
+            changed.append(path)
+    if changed:
+        raise DataError(f"the run read other versions of {', '.join(changed)} than commit {commit} holds; "
+                        "name the run's commit with --commit")
+    return commit
+
+
+def describe_run(folder, values, named):
+    # Name the signoff run by the commit that its inputs come from
     path = os.path.join(folder, "report.json")
     try:
         report = json.loads(read_text(path))
@@ -128,7 +154,8 @@ def describe_run(folder, values):
     for key in ("name", "version", "verdict"):
         if key not in report:
             raise DataError(f"{show(path)} names no {key}")
-    top, commit = checkout(folder)
+    top, _ = checkout(folder)
+    commit = run_commit(report, top, named)
     parts = [f"signoff run of {report['name']} in {inside(folder, top)}", f"commit {commit}"]
     if report.get("commit") and not commit.startswith(str(report["commit"])[:7]):
         parts.append(f"report names commit {report['commit']}")
@@ -392,8 +419,8 @@ def plot_offset(path, offsets, ranking, summary, run, netlist):
     table.set_title("Largest mismatch contributors at tt", fontsize=10)
     cells = [[name, f"{fingers}", f"{sigma:.3f}", f"{share:.2f}"]
              for name, fingers, sigma, share, _, _ in ranking[:RANKING_ROWS]]
-    drawn = table.table(cellText=cells, colLabels=["device", "fingers", "sigma (mV)", "share (%)"],
-                        loc="upper center", colWidths=[0.58, 0.14, 0.16, 0.14])
+    drawn = table.table(cellText=cells, colLabels=["device", "fingers", "sigma mV", "share %"],
+                        loc="upper center", colWidths=[0.52, 0.12, 0.18, 0.18])
     drawn.auto_set_font_size(False)
     drawn.set_fontsize(6)
     drawn.scale(1.0, 1.15)
@@ -409,6 +436,7 @@ def main():
     parser.add_argument("--signoff", default=os.path.join(ROOT, "build", "signoff", "biquad"))
     parser.add_argument("--records", default=os.path.join(ROOT, "build", "model", "records"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    parser.add_argument("--commit", help="the commit that the signoff run was made on, HEAD by default")
     arguments = parser.parse_args()
     signoff = os.path.abspath(arguments.signoff)
     records = os.path.abspath(arguments.records)
@@ -416,7 +444,7 @@ def main():
     # Read every input before drawing
     print(f"reading {show(signoff)} and {show(records)}")
     values_path, values = read_values(signoff)
-    report, run, netlist, top = describe_run(signoff, values)
+    report, run, netlist, top = describe_run(signoff, values, arguments.commit)
     records_name = describe_records(records, top)
     trim = read_trim(values_path, values)
     conditions, held = read_held(values_path, values)

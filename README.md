@@ -65,7 +65,7 @@ make check    # the test suites, the rule check of the layout, signoff run on ea
 
 After the build, `make` shows the filter working in a few minutes: the AC response at code 12 with its corner (about 15 s), the trim search on the nominal die at 27 C and 1.2 V with each code it measured (about 15 s), and the noise-based mismatch ranking by schematic device with its sign check (about 3 minutes, most of it the sign check). `make benches` runs every bench once at tt with all its samples, about 1,800 CPU seconds of ngspice (the tt share of the budget under CI time).
 
-`bash .ci/run` installs the Debian packages that are missing (Icarus among them) and runs `make check` with an empty HOME. `make records` characterises the model at tt, slow and fast and runs its long records (HD3 against level, the response at every code) into doc/model_records.md, and `make plots` draws the datasheet's plots from the last signoff run and those records (it installs matplotlib with pip where it is missing). Both stay outside CI. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
+`bash .ci/run` installs the Debian packages that are missing (Icarus among them) and runs `make check` with an empty HOME. `make records` characterises the model at tt, slow and fast and runs its long records (HD3 against level, the response at every code) into doc/model_records.md, and `make plots` draws the datasheet's plots from the last signoff run and those records (it installs matplotlib with pip where it is missing). The plots name the run by its commit, which is HEAD unless you give it as `make plots RUN_COMMIT=...`, and the script stops when the decks that the run read differ from that commit's. Both stay outside CI. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
 
 ## CI time
 
