@@ -102,3 +102,7 @@ Halving the two-tone transient to 2 us kept the rejection at the fast corner at 
 ## Device noise totals reading high
 
 The first split of the output noise by device group took each device's onoise_total_<device> vector from a .noise run with a summary count. For every device of an OSDI model (the PSP transistors and the r3_cmc resistors) ngspice 45 adds to that total the first part's input-referred noise, so the totals of the filter at tt add up to 258.7 uV against 186.9 uV of onoise_total. The noise bench now sums each device's parts as power, which equals onoise_total to 14 digits, and uses the device's total only as an upper bound.
+
+## Sign check stalled by gmin stepping
+
+noopiter was first put in the mismatch tool's header, which every deck of the tool reads. The sign check's operating points, at reltol 1e-6 and vntol 1e-9, then ran for more than 15 CPU minutes at tt without finishing, against 154 s before, and the run was stopped. Only the Monte Carlo decks, at the configuration's reltol, now carry noopiter (441 CPU s for 100 samples at tt against 625 s), and the sign check takes its 126 s as before.
