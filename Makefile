@@ -31,7 +31,7 @@ build/netlist/integrator.spice: spice/integrator.spice $(NETLISTS) build/netlist
 	    build/netlist/trim_bank.spice $< | grep -v '^Cw_' > $@
 
 # Draw the integrator in Magic and add the resistor blocking layer
-layout: build/gds/integrator.gds
+layout: build/gds/integrator.gds build/gds/trim_bank.gds
 
 build/gds/integrator.gds: layout/integrator.tcl layout/transconductor.tcl layout/cmfb.tcl layout/trim_bank.tcl layout/extblock.py
 	@mkdir -p $(@D) build/magic
@@ -41,6 +41,15 @@ build/gds/integrator.gds: layout/integrator.tcl layout/transconductor.tcl layout
 	    < /dev/null || { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@; see build/magic/magic.log" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Draw V1's bank alone, as the integrator carries V2's
+build/gds/trim_bank.gds: layout/trim_bank.tcl
+	@mkdir -p $(@D) build/magic_bank
+	rm -f build/magic_bank/*.mag
+	cd build/magic_bank && TRIM_BANK_GDS=$(CURDIR)/$@ magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/trim_bank.tcl > magic.log 2>&1 \
+	    < /dev/null || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@; see build/magic_bank/magic.log" >&2; exit 1; }
 
 # Extract the drawn integrator as signoff simulates it
 extracted: build/extracted/integrator.spice
@@ -83,6 +92,7 @@ ranking: netlists extracted
 test: netlists layout
 	tclsh tests/all.tcl
 	$(PYTHON_EXE) layout/rules.py build/gds/integrator.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/trim_bank.gds
 
 # Run each block's shortest bench once at the crossings of the ranges
 # These runs stay outside CI; their figures are kept in doc/crossings.md.

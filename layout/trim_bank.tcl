@@ -14,7 +14,7 @@ namespace eval layout::trim_bank {
     variable fixed_half 12.475  ;# half the side and the bottom plate's 0.6 um margin
 
     # Collectors, switches, substrate spine, inverters, n-well tie
-    variable collector_x 104.5
+    variable collector_x 103.8
     variable switch_x 114.0
     variable spine_x 116.5
     variable nmos_x 118.5
@@ -88,46 +88,67 @@ proc layout::trim_bank::slot_y {slot} {
     return [expr {$array_y + ($slot - 0.5) * $pitch_y}]
 }
 
-# Bottom-plate net index 2k for bpKp and 2k+1 for bpKn
-proc layout::trim_bank::track_offset {net} {
-    return [expr {-2.7 + 0.6 * $net}]
+# Height of a bottom-plate track in its row
+# A row holds one bit, so its two tracks couple only p to n of that bit, in
+# proportion to the bit's units. The bottom row's four tracks keep 1.8 um apart.
+proc layout::trim_bank::track_y {net row} {
+    set side [expr {$net % 2}]
+    if {$row == 1} {
+        set offset [expr {$net < 2 ? 0.9 + 1.8 * $side : -2.7 + 1.8 * $side}]
+    } else {
+        set offset [expr {-1.35 + 2.7 * $side}]
+    }
+    return [expr {[row_y $row] + $offset}]
 }
 
+# Collectors in pairs of one bit, 2.2 um from bit to bit
 proc layout::trim_bank::collector {net} {
     variable collector_x
-    return [expr {$collector_x + 0.8 * $net}]
+    return [expr {$collector_x + 2.2 * ($net / 2) + 1.0 * ($net % 2)}]
 }
 
 # Assign every unit of the array to a bit or to the dummies
 # Columns alternate p n n p p n n p so that both sides share one centroid.
-# The bits of a side sit symmetric about the array centre, bit 4 in the
-# two inner columns, and the odd unit left over by 31 is a dummy at the
-# top of the outer column, next to the ring.
+# Each row holds a single bit, so no bottom-plate track runs beside another
+# bit's: rows 2 to 8 take bits 4 4 3 2 3 4 4 about the centre row, and the
+# bottom row, next to the small bits' switches, takes bit 1 in the inner
+# columns, bit 0 in the right outer column and the odd unit left over by 31
+# as a dummy in the left, next to the ring.
 proc layout::trim_bank::unit_map {} {
-    set outer_a {3 3 3 2 1 2 3 dummy}
-    set outer_b {0 3 2 1 2 3 3 3}
+    set row_bits {4 4 3 2 3 4 4}
     set map [dict create]
     for {set column 0} {$column < 10} {incr column} {
         for {set row 0} {$row < 10} {incr row} {
             dict set map $column,$row dummy
         }
     }
-    foreach {side a b inner_1 inner_2} {p 1 8 4 5 n 2 7 3 6} {
-        for {set row 1} {$row <= 8} {incr row} {
-            set bit [lindex $outer_a [expr {$row - 1}]]
-            if {$bit ne "dummy"} {
-                dict set map $a,$row [list $side $bit]
+    foreach {side columns} {p {1 4 5 8} n {2 3 6 7}} {
+        for {set row 2} {$row <= 8} {incr row} {
+            foreach column $columns {
+                dict set map $column,$row [list $side [lindex $row_bits [expr {$row - 2}]]]
             }
-            dict set map $b,$row [list $side [lindex $outer_b [expr {$row - 1}]]]
-            dict set map $inner_1,$row [list $side 4]
-            dict set map $inner_2,$row [list $side 4]
         }
+        lassign $columns outer_left inner_1 inner_2 outer_right
+        dict set map $inner_1,1 [list $side 1]
+        dict set map $inner_2,1 [list $side 1]
+        dict set map $outer_right,1 [list $side 0]
     }
     return $map
 }
 
 proc layout::trim_bank::net_index {side bit} {
     return [expr {2 * $bit + ($side eq "n" ? 1 : 0)}]
+}
+
+# Rows that hold units of a bottom-plate net
+proc layout::trim_bank::net_rows {net} {
+    set rows {}
+    dict for {slot role} [unit_map] {
+        if {$role ne "dummy" && [net_index {*}$role] == $net} {
+            lappend rows [lindex [split $slot ,] 1]
+        }
+    }
+    return [lsort -integer -unique $rows]
 }
 
 # Paint one ring over the dummy units' plates, reaching half a plate out from each centre
@@ -141,9 +162,9 @@ proc layout::trim_bank::dummy_ring {layer half} {
     rect $layer $left $bottom [expr {[column_x 0] + $half}] $top
     rect $layer [expr {[column_x 9] - $half}] $bottom $right $top
 
-    # Take in the spare p and n slots in row 8 of columns 1 and 2
-    rect $layer $left [expr {[row_y 8] - $half}] [expr {[column_x 2] + $half}] [expr {[row_y 8] + $half}]
-    rect $layer [expr {[column_x 1] - $half}] [row_y 8] [expr {[column_x 2] + $half}] [row_y 9]
+    # Take in the spare p and n slots in row 1 of columns 1 and 2
+    rect $layer $left [expr {[row_y 1] - $half}] [expr {[column_x 2] + $half}] [expr {[row_y 1] + $half}]
+    rect $layer [expr {[column_x 1] - $half}] [row_y 0] [expr {[column_x 2] + $half}] [row_y 1]
 }
 
 # Draw the unit array, its ring of dummies and the fixed capacitors
@@ -172,7 +193,7 @@ proc layout::trim_bank::draw_capacitors {} {
                 continue
             }
             set net [net_index {*}$role]
-            set track_y [expr {$y + [track_offset $net]}]
+            set track_y [track_y $net $row]
 
             # Tab keeps Via4 0.81 um off the MIM edge
             rect m5 [expr {$x - 0.3}] [expr {$y - 3.7}] [expr {$x + 0.3}] [expr {$y - 3.1}]
@@ -191,14 +212,15 @@ proc layout::trim_bank::draw_capacitors {} {
     # Run each track to its collector
     dict for {key start} $tracks {
         lassign [split $key ,] net row
-        set track_y [expr {[row_y $row] + [track_offset $net]}]
+        set track_y [track_y $net $row]
         rect m3 [expr {$start - 0.15}] [expr {$track_y - 0.15}] [expr {[collector $net] + 0.15}] [expr {$track_y + 0.15}]
         rect via3 [expr {[collector $net] - 0.1}] [expr {$track_y - 0.1}] [expr {[collector $net] + 0.1}] [expr {$track_y + 0.1}]
     }
 
     # Strap the top plates of each real column
-    foreach {column first} {1 1 2 1 3 1 4 1 5 1 6 1 7 1 8 1} {
-        set last [expr {$column <= 2 ? 7 : 8}]
+    foreach column {1 2 3 4 5 6 7 8} {
+        set first [expr {$column <= 2 ? 2 : 1}]
+        set last 8
         set x [column_x $column]
         rect m6 [expr {$x - 0.82}] [row_y $first] [expr {$x + 0.82}] [row_y $last]
     }
@@ -308,15 +330,16 @@ proc layout::trim_bank::draw_switches {} {
                 rect via2 [expr {$x - 0.1}] [expr {$bar_y - 0.1}] [expr {$x + 0.1}] [expr {$bar_y + 0.1}]
             }
             set collector_x [collector $net]
-            rect m3 [expr {$collector_x - 0.15}] [expr {$bar_y - 0.15}] \
+            set bar_left [expr {min($collector_x, $switch_x + [lindex $drains 0])}]
+            rect m3 [expr {$bar_left - 0.15}] [expr {$bar_y - 0.15}] \
                 [expr {$switch_x + [lindex $drains end] + 0.15}] [expr {$bar_y + 0.15}]
             rect via3 [expr {$collector_x - 0.1}] [expr {$bar_y - 0.1}] [expr {$collector_x + 0.1}] [expr {$bar_y + 0.1}]
 
             # Run the collector over every track of its net
             set low $bar_y
             set high $bar_y
-            for {set row 1} {$row <= 8} {incr row} {
-                set track_y [expr {[row_y $row] + [track_offset $net]}]
+            foreach row [net_rows $net] {
+                set track_y [track_y $net $row]
                 if {$track_y < $low} {set low $track_y}
                 if {$track_y > $high} {set high $track_y}
             }
@@ -484,4 +507,14 @@ proc layout::draw_trim_bank {} {
 
     select top cell
     puts "trim_bank: bounding box [box values]"
+}
+
+# Batch run: write the bank alone, as V1 carries it
+if {[info exists ::env(TRIM_BANK_GDS)]} {
+    layout::draw_trim_bank
+    load trim_bank
+    select top cell
+    gds write $::env(TRIM_BANK_GDS)
+    puts "trim_bank: wrote $::env(TRIM_BANK_GDS)"
+    quit -noprompt
 }

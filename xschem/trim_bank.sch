@@ -12,8 +12,6 @@ code 0 at slow and code 31 at fast land
 5% or more beyond 10 MHz} -520 -490 0 0 0.2 0.2 {}
 T {Unit 5.14 um square, 40.5 fF at 1.5 fF/um2
 and 0.04 fF/um. Bit k is 2^k whole units} 1640 -500 0 0 0.2 0.2 {}
-T {Cw_outp, Cw_outn top-plate bus
-across the array} 1640 -440 0 0 0.2 0.2 {}
 T {Switches 0.5 um a unit, about 1.3 kOhm a unit
 (1.6 kOhm at slow), pole near 3.7 GHz.
 Off, 0.39 fF a unit in series, so code 0
@@ -237,9 +235,6 @@ N 1250 -360 1260 -360 {lab=vss}
 N 1260 -360 1260 -290 {lab=vss}
 N 1210 -360 1190 -360 {lab=g4}
 C {lab_pin.sym} 1190 -360 0 0 {name=l25 sig_type=std_logic lab=g4}
-C {capa.sym} 1500 -470 0 0 {name=Cw_outp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 1500 -500 1500 -520 {lab=outp}
-N 1500 -440 1500 -290 {lab=vss}
 N 0 -220 2000 -220 {lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 0 -170 0 0 {name=CFn model=cap_cmim w=23.75e-6 l=23.75e-6 m=1 spiceprefix=X}
 N 0 -200 0 -220 {lab=outn}
@@ -294,6 +289,3 @@ N 1250 -60 1260 -60 {lab=vss}
 N 1260 -60 1260 10 {lab=vss}
 N 1210 -60 1190 -60 {lab=g4}
 C {lab_pin.sym} 1190 -60 0 0 {name=l35 sig_type=std_logic lab=g4}
-C {capa.sym} 1500 -170 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-N 1500 -200 1500 -220 {lab=outn}
-N 1500 -140 1500 10 {lab=vss}
