@@ -59,10 +59,25 @@ proc sweep_grid {} {
 
 proc pole_response {cornerHz offsetDb} {
     set gains {}
+    set phases {}
     foreach hz [sweep_grid] {
         lappend gains [expr {$offsetDb - 10 * log10(1 + ($hz / $cornerHz) ** 2)}]
+        lappend phases [expr {-atan($hz / $cornerHz) * 180 / acos(-1)}]
     }
-    return [dict create frequencies [sweep_grid] gains $gains]
+    return [dict create frequencies [sweep_grid] gains $gains phases $phases]
+}
+
+# Lowpass 1 / (1 + s / (q w0) + (s / w0)^2), its phase falling from the
+# given start through -90 degrees at f0
+proc two_pole_response {f0 q offsetDb startPhase} {
+    set gains {}
+    set phases {}
+    foreach hz [sweep_grid] {
+        set x [expr {$hz / $f0}]
+        lappend gains [expr {$offsetDb - 10 * log10((1 - $x ** 2) ** 2 + ($x / $q) ** 2)}]
+        lappend phases [expr {$startPhase - atan2($x / $q, 1 - $x ** 2) * 180 / acos(-1)}]
+    }
+    return [dict create frequencies [sweep_grid] gains $gains phases $phases]
 }
 
 proc butterworth_response {cornerHz} {
@@ -105,6 +120,50 @@ test gain-butterworth "Butterworth gain at half the corner is -0.263 dB" -body {
     set gain [trim::find_gain [butterworth_response 10e6] 5e6]
     expr {abs($gain + 10 * log10(1.0625)) < 2e-3}
 } -result 1
+
+# Q and its spread
+
+test q-butterworth "a Butterworth pair at 8.3 MHz reads Q 0.7071" -body {
+    expr {[relative [trim::find_q [two_pole_response 8.3e6 0.7071 0 0] 12] 0.7071] < 5e-3}
+} -result 1
+
+test q-peaked "a peaked pair at 8.3 MHz reads Q 1.2" -body {
+    expr {[relative [trim::find_q [two_pole_response 8.3e6 1.2 0 0] 12] 1.2] < 5e-3}
+} -result 1
+
+test q-relative "Q is referred to the first point's gain and to an inverted phase" -body {
+    expr {[relative [trim::find_q [two_pole_response 8.3e6 1.2 6.0 180] 12] 1.2] < 5e-3}
+} -result 1
+
+test q-one-pole "a single pole never reaches -90 degrees and fails, naming the code" -body {
+    trim::find_q [pole_response 10e6 0] 31
+} -returnCodes error -match glob -result "*code 31 the phase never falls 90 degrees*"
+
+test q-rising-phase "a pair with its phase sign swapped fails" -body {
+    set response [two_pole_response 8.3e6 1.2 0 0]
+    dict set response phases [lmap phase [dict get $response phases] {expr {-$phase}}]
+    trim::find_q $response 0
+} -returnCodes error -match glob -result "*code 0 the phase never falls 90 degrees*"
+
+test q-phase-off "a phase that starts a quarter turn from 0 or 180 degrees fails" -body {
+    trim::find_q [two_pole_response 8.3e6 1.2 0 90] 0
+} -returnCodes error -match glob -result "*code 0 the phase at 100000.0 Hz is 89.*not near 0 or 180*"
+
+test q-spread-above "Q 10% above code 0's gives a spread of 10%" -body {
+    format %.4f [trim::find_q_spread 0.7 0.77]
+} -result 10.0000
+
+test q-spread-below "Q 10% below code 0's gives a spread of 10% as well" -body {
+    format %.4f [trim::find_q_spread 0.7 0.63]
+} -result 10.0000
+
+test q-spread-reference "the spread is referred to code 0" -body {
+    format %.4f [trim::find_q_spread 0.77 0.7]
+} -result 9.0909
+
+test q-spread-invalid "a Q of zero fails" -body {
+    trim::find_q_spread 0 0.7
+} -returnCodes error -match glob -result "*Q '0' is not a positive number*"
 
 # Code from the design values
 
@@ -193,6 +252,24 @@ test read-garbled "a garbled AC table fails at its line" -body {
 test read-short "a cut-off AC table fails" -body {
     trim::read_response [file join $cases trim_short_ac.txt]
 } -returnCodes error -match glob -result "*holds 2 points, expected 151*"
+
+test read-two-columns "a complete AC table of gain without phase fails at its header" -body {
+    trim::read_response [file join $cases trim_two_column_ac.txt]
+} -returnCodes error -match glob -result "*trim_two_column_ac.txt line 1: expected the header*"
+
+test read-garbled-phase "a garbled phase fails at its line" -body {
+    trim::read_response [file join $cases trim_garbled_phase_ac.txt]
+} -returnCodes error -match glob -result "*line 4: cannot read*"
+
+test read-missing-phase "a point without its phase fails at its line" -body {
+    set path [file join $scratch missing_phase.txt]
+    set channel [open $path w]
+    puts $channel " frequency       trim_gain       trim_phase"
+    puts $channel " 1.00000000e+05 -2.63617500e-04 -4.46390968e-01"
+    puts $channel " 1.58489319e+05 -6.62146840e-04"
+    close $channel
+    trim::read_response $path
+} -returnCodes error -match glob -result "*line 3: cannot read*"
 
 proc with_fake {mode script} {
     set saved $trim::ngspice
@@ -287,6 +364,30 @@ test rc-search "the stand-in trims to code 13 in one session" -body {
     list [dict get $result code] [expr {[relative $hot [rc_corner 13 85]] < 3e-4}]
 } -result {13 1}
 
+test rc-phase "the stand-in's phase at 100 MHz reads -atan(f / fc) in degrees" -body {
+    set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+    try {
+        trim::measure_session $session 1.2 27 12
+        set phase [lindex [dict get [trim::stored_response $session 12 1.2 27] phases] end]
+    } finally {
+        trim::close_session $session
+    }
+    set expected [expr {-atan(100e6 / [rc_corner 12 27]) * 180 / acos(-1)}]
+    puts "phase at 100 MHz $phase degrees, one pole gives $expected"
+    expr {abs($phase - $expected) < 0.05}
+} -result 1
+
+# The stand-in has one pole a side, so its phase ends near -84 degrees.
+test rc-q "the stand-in's Q at code 0 fails, naming the code" -body {
+    set session [trim::open_session [file join $cases trim_rc.sp] $scratch]
+    try {
+        trim::measure_session $session 1.2 27 0
+        trim::find_q [trim::stored_response $session 0 1.2 27] 0
+    } finally {
+        trim::close_session $session
+    }
+} -returnCodes error -match glob -result "*code 0 the phase never falls 90 degrees*"
+
 # Transistor filter
 
 # Header as signoff writes it for a mismatch sample
@@ -363,7 +464,8 @@ test filter-conditions "a code, supply and temperature set in the session match 
         file delete $path
         trim::send_commands $session [list "alterparam code=20" "alterparam vdd=1.08" reset "option temp=85" \
             "ac dec $trim::pointsPerDecade $trim::sweepStart $trim::sweepStop" \
-            "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain"]
+            "let trim_gain = db(v(outp) - v(outn))" \
+            "let trim_phase = 180 / pi * cph(v(outp) - v(outn))" "wrdata $path trim_gain trim_phase"]
         set fresh [trim::find_corner [trim::read_response $path]]
     } finally {
         trim::close_session $session
@@ -385,5 +487,37 @@ test filter-stored "a response measured twice in one session is simulated once" 
     }
     list [expr {$first == $second}] $count $written
 } -result {1 1 0}
+
+test bench-filter "the bench on the filter prints Q at both ends after its other figures" -body {
+    filter_deck bench 27
+    set work [file join $scratch bench]
+    file mkdir $work
+    set environment [array get ::env]
+    array set ::env [list SIGNOFF_HEADER [file join $scratch header_bench.spice] \
+        SIGNOFF_NETLIST [file join $scratch cells.spice] SIGNOFF_DIR $work \
+        SIGNOFF_VDD 1.08 SIGNOFF_TEMP 85]
+    set here [pwd]
+
+    # Run the bench from the project root, as signoff does
+    cd $root
+    try {
+        set output [exec [info nameofexecutable] [file join $root trim trim.tcl] bench]
+    } finally {
+        cd $here
+        array unset ::env SIGNOFF_*
+        array set ::env $environment
+    }
+    puts $output
+
+    # Check the figures' order and the new ones' values
+    set names {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (.*)$} $output] {
+        lappend names $name
+        set figure($name) $value
+    }
+    set numbers [lmap name {q_code0 q_code31 q_spread_pct} {regexp {^\d+\.\d{4}$} $figure($name)}]
+    set spread [expr {100 * abs($figure(q_code31) / $figure(q_code0) - 1)}]
+    list $names $numbers [expr {abs($figure(q_spread_pct) - $spread) < 0.02}]
+} -result {{error_pct held_error_pct code f3db_code0_mhz f3db_code31_mhz gain_5mhz_db saturated extracted_capacitors q_code0 q_code31 q_spread_pct} {1 1 1} 1}
 
 cleanupTests

@@ -158,7 +158,47 @@ proc trim::find_gain {response hz} {
     error "trim: $hz Hz lies outside the sweep"
 }
 
-# Read ngspice's wrdata table of frequency and gain
+# Q as the gain where the phase has fallen 90 degrees from DC, relative to
+# the first point's gain and interpolated in log frequency
+proc trim::find_q {response code} {
+    set frequencies [dict get $response frequencies]
+    set gains [dict get $response gains]
+    set phases [dict get $response phases]
+
+    # Refer the phase to DC, the first point's phase rounded to a half turn.
+    # The lag already at the first point, 0.8 degrees for a pair at 10 MHz,
+    # would move the crossing up and read Q about 1% low.
+    set start [lindex $phases 0]
+    set origin [expr {180.0 * round($start / 180.0)}]
+    if {abs($start - $origin) > 45} {
+        error "trim: at code $code the phase at [lindex $frequencies 0] Hz is $start degrees, not near 0 or 180"
+    }
+    set level [expr {$origin - 90.0}]
+    for {set i 1} {$i < [llength $phases]} {incr i} {
+        set phase [lindex $phases $i]
+        if {$phase <= $level} {
+            set lowP [lindex $phases [expr {$i - 1}]]
+            set lowG [lindex $gains [expr {$i - 1}]]
+            set highG [lindex $gains $i]
+            set fraction [expr {($lowP - $level) / ($lowP - $phase)}]
+            set gain [expr {$lowG + $fraction * ($highG - $lowG) - [lindex $gains 0]}]
+            return [expr {10 ** ($gain / 20.0)}]
+        }
+    }
+    error "trim: at code $code the phase never falls 90 degrees below [format %g $origin] up to [lindex $frequencies end] Hz"
+}
+
+# Spread of Q across the bank in percent, referred to code 0
+proc trim::find_q_spread {qCode0 qCodeMax} {
+    foreach q [list $qCode0 $qCodeMax] {
+        if {![string is double -strict $q] || $q <= 0} {
+            error "trim: Q '$q' is not a positive number"
+        }
+    }
+    return [expr {100.0 * abs($qCodeMax / $qCode0 - 1)}]
+}
+
+# Read ngspice's wrdata table of frequency, gain and phase
 proc trim::read_response {path} {
     variable sweepStart
     variable sweepStop
@@ -173,28 +213,33 @@ proc trim::read_response {path} {
 
     # Check the header
     set header [string trim [lindex $lines 0]]
-    if {[lindex $header 0] ne "frequency" || [llength $header] != 2} {
-        error "trim: $path line 1: expected the header 'frequency gain', found '$header'"
+    if {[catch {llength $header} count] || $count != 3
+        || [lindex $header 0] ne "frequency" || [lindex $header 1] ne "trim_gain"
+        || [lindex $header 2] ne "trim_phase"} {
+        error "trim: $path line 1: expected the header 'frequency trim_gain trim_phase', found '$header'"
     }
 
     # Read each point
     set frequencies {}
     set gains {}
+    set phases {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [string trim $line]
-        if {[catch {llength $fields} count] || $count != 2
+        if {[catch {llength $fields} count] || $count != 3
             || ![string is double -strict [lindex $fields 0]]
-            || ![string is double -strict [lindex $fields 1]]} {
+            || ![string is double -strict [lindex $fields 1]]
+            || ![string is double -strict [lindex $fields 2]]} {
             error "trim: $path line $number: cannot read '$line'"
         }
-        lassign $fields hz gain
+        lassign $fields hz gain phase
         if {[llength $frequencies] > 0 && $hz <= [lindex $frequencies end]} {
             error "trim: $path line $number: frequency $hz does not rise"
         }
         lappend frequencies $hz
         lappend gains $gain
+        lappend phases $phase
     }
 
     # Check the sweep is complete
@@ -205,7 +250,7 @@ proc trim::read_response {path} {
     if {abs([lindex $frequencies 0] / $sweepStart - 1) > 1e-6} {
         error "trim: $path starts at [lindex $frequencies 0] Hz, expected $sweepStart Hz"
     }
-    return [dict create frequencies $frequencies gains $gains]
+    return [dict create frequencies $frequencies gains $gains phases $phases]
 }
 
 # ngspice session
@@ -312,7 +357,9 @@ proc trim::run_response {session code vdd temp} {
     }
     lappend commands "alter vsup dc=$vdd" "alter vsupl dc=$vdd" "option temp=$temp"
     lappend commands "ac dec $pointsPerDecade $sweepStart $sweepStop" \
-        "let trim_gain = db(v(outp) - v(outn))" "wrdata $path trim_gain" "destroy all"
+        "let trim_gain = db(v(outp) - v(outn))" \
+        "let trim_phase = 180 / pi * cph(v(outp) - v(outn))" \
+        "wrdata $path trim_gain trim_phase" "destroy all"
     if {[catch {send_commands $session $commands} message]} {
         error "trim: AC at code $code, $vdd V and $temp C failed: $message"
     }
@@ -452,6 +499,11 @@ proc trim::run_bench {} {
             }
         }
 
+        # Read Q at both ends from their stored responses
+        foreach end [list 0 $codeMax] {
+            set q($end) [find_q [stored_response $session $end $trimVdd $trimTemp] $end]
+        }
+
         # Hold the code at the run's own supply and temperature
         set held [measure_session $session $heldVdd $heldTemp $code]
     } finally {
@@ -466,6 +518,9 @@ proc trim::run_bench {} {
     puts [format "gain_5mhz_db = %.4f" $gain5]
     puts "saturated = [dict get $result saturated]"
     puts "extracted_capacitors = $capacitors"
+    puts [format "q_code0 = %.4f" $q(0)]
+    puts [format "q_code31 = %.4f" $q($codeMax)]
+    puts [format "q_spread_pct = %.4f" [find_q_spread $q(0) $q($codeMax)]]
 }
 
 # Command line

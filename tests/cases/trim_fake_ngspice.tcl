@@ -16,9 +16,9 @@ while {[gets stdin line] >= 0} {
         wrdata {
             if {$mode eq "garble"} {
                 set channel [open [lindex $words 1] w]
-                puts $channel " frequency       trim_gain"
-                puts $channel " 1.00000000e+05 -2.63617500e-04"
-                puts $channel " 1.58489319e+05 ###"
+                puts $channel " frequency       trim_gain       trim_phase"
+                puts $channel " 1.00000000e+05 -2.63617500e-04 -4.46390968e-01"
+                puts $channel " 1.58489319e+05 ### -7.07460364e-01"
                 close $channel
             }
         }
