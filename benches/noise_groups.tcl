@@ -234,6 +234,21 @@ proc noisegroups::sheet_group {cell name} {
     error "the group table holds no device $name of cell $cell"
 }
 
+# Look up the group of a device of a leaf cell, drawn or schematic
+# A drawn cell's fingers are numbered, not named, so they take the cell's
+# group where every device of its sheet shares one.
+proc noisegroups::cell_group {cell name} {
+    variable sheetGroups
+    if {[regexp {^[0-9]+$} $name]} {
+        set found [lsort -unique [lmap {pattern group} [dict get $sheetGroups $cell] {set group}]]
+        if {[llength $found] != 1} {
+            error "extracted device X$name of cell $cell has no schematic name, and the cell spans the groups [join $found {, }]"
+        }
+        return [lindex $found 0]
+    }
+    return [sheet_group $cell $name]
+}
+
 # Look up the group of a device of the integrator
 proc noisegroups::integrator_group {words matches} {
     variable integratorCells
@@ -318,7 +333,7 @@ proc noisegroups::device_group {words matches} {
             if {[llength $inner] != 2} {
                 error "device $path is in no group"
             }
-            return [sheet_group [lindex $kind 1] [regsub {^x} [lindex $inner 1] ""]]
+            return [cell_group [lindex $kind 1] [regsub {^x} [lindex $inner 1] ""]]
         }
         group {
             if {[llength $inner] != 1} {

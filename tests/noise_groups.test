@@ -177,6 +177,22 @@ test split-unknown-bias-device {a bias device missing from the table fails} -bod
     split_vectors [with_device [noisegroups::read_raw $splitCase] n.xdut.xcore.xbias.xmn9.nsg13_lv_nmos 1e-6]
 } -returnCodes error -result {the group table holds no device mn9 of cell bias}
 
+test split-drawn-bank {fingers of the drawn second bank join the trim bank group} -body {
+    set vectors [noisegroups::read_raw $splitCase]
+    set vectors [with_device $vectors n.xdut.xcore.xtrim1.x12.nsg13_lv_nmos 1e-6]
+    set vectors [with_device $vectors n.xdut.xcore.xtrim1.x30.nsg13_lv_nmos 2e-6]
+    format %.6g [dict get [split_vectors $vectors] trim_bank]
+} -result 1e-11
+
+test split-drawn-bias {a numbered finger of a drawn bias joins the bias group} -body {
+    set vectors [with_device [noisegroups::read_raw $splitCase] n.xdut.xcore.xbias.x7.nsg13_lv_nmos 1e-6]
+    format %.6g [dict get [split_vectors $vectors] bias]
+} -result 1.1e-11
+
+test cell-finger-two-groups {a numbered finger of a cell that spans several groups fails} -body {
+    noisegroups::cell_group transconductor 12
+} -returnCodes error -result {extracted device X12 of cell transconductor has no schematic name, and the cell spans the groups cascodes, input_pairs, loads_controlled, loads_fixed, rs, tails}
+
 test split-unmatched-finger {a finger that the matcher did not return fails} -body {
     split_vectors [with_device [noisegroups::read_raw $splitCase] n.xdut.xcore.xint1.x44.nsg13_lv_nmos 1e-6]
 } -returnCodes error -result {extracted device X44 is not among the matched devices of the integrator}

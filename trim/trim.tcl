@@ -2,12 +2,14 @@
 
 namespace eval trim {
     # Bank design values, one side of V2
-    # The node value is the filter's own, taken from f-3dB at codes 0 and 31
-    # at tt with the integrators extracted (12.56 and 7.73 MHz): it counts V1
-    # as well, and the off capacitance of the units' bottom plates.
+    # The unit is the drawn bank's mean step at tt, twice its differential
+    # 18.1 fF, which the units' bottom-plate wiring keeps under the MIM's
+    # 40.5 fF. The node value is the filter's own, taken from f-3dB at codes 0
+    # and 31 at tt with the integrators and V1's bank extracted (12.93 and
+    # 7.68 MHz): it counts V1 as well, and the off capacitance of the units.
     variable capFixed 0.850e-12
-    variable capUnit 40.5e-15
-    variable capNode 1.163e-12
+    variable capUnit 36.2e-15
+    variable capNode 0.796e-12
     variable codeMax 31
 
     # Search conditions
