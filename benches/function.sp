@@ -26,7 +26,19 @@ fourier 1meg vout
 let spectrum = fourier11
 let tone1 = spectrum[1][1]
 let tone40 = spectrum[1][40]
-let rejection_db = 20*log10(tone1/tone40)
+* Take the strongest component other than 1 MHz, which in a working filter is
+* the 40 MHz tone. A filter that oscillates puts its own tone in between, and
+* the ratio of the two input tones alone can then still look healthy.
+let other = tone40
+let k = 2
+while k < 40
+  let component = spectrum[1][k]
+  if component > other
+    let other = component
+  end
+  let k = k + 1
+end
+let rejection_db = 20*log10(tone1/other)
 print rejection_db
 .endc
 .end
