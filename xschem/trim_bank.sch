@@ -14,8 +14,9 @@ T {Unit 5.14 um square, 40.5 fF at 1.5 fF/um2
 and 0.04 fF/um. Bit k is 2^k whole units} 1640 -500 0 0 0.2 0.2 {}
 T {Switches 0.5 um a unit, about 1.3 kOhm a unit
 (1.6 kOhm at slow), pole near 3.7 GHz.
-Off, 0.39 fF a unit in series, so code 0
-carries 12 fF more than C_f} 1640 -380 0 0 0.2 0.2 {}
+Drawn, each row holds one bit, so an off unit
+keeps about 4 fF of bottom-plate wiring and a step
+is about 36 fF a side, in proportion to its units} 1640 -380 0 0 0.2 0.2 {}
 C {iopin.sym} 2000 -520 0 0 {name=p1 lab=outp}
 C {iopin.sym} 2000 -220 0 0 {name=p2 lab=outn}
 C {ipin.sym} -640 -800 0 0 {name=p3 lab=t0}

@@ -106,3 +106,11 @@ The first split of the output noise by device group took each device's onoise_to
 ## Sign check stalled by gmin stepping
 
 noopiter was first put in the mismatch tool's header, which every deck of the tool reads. The sign check's operating points, at reltol 1e-6 and vntol 1e-9, then ran for more than 15 CPU minutes at tt without finishing, against 154 s before, and the run was stopped. Only the Monte Carlo decks, at the configuration's reltol, now carry noopiter (441 CPU s for 100 samples at tt against 625 s), and the sign check takes its 126 s as before.
+
+## Bank steps uneven from bottom-plate coupling
+
+The drawn bank, extracted alone, stepped 50.5 fF differentially from code 15 to 16 against a mean step of 14.1 fF, 3.57 mean steps (bank bench at tt, Im(Y) at 10 MHz on the extracted bank). The units kept about 190 fF of differential capacitance with every bit off. Each row of the array mixed units of several bits on both sides, and every bottom-plate net ran to its collector on a Metal3 track 0.6 um from the next net's, about 60 um a row, so neighbouring tracks coupled 5 to 72 fF (bp4n to bp4p 72 fF, bp3n to bp4p 40 fF). With a bit off, its floating bottom plates hang that coupling across outp and outn in series with the units, and a coupling between two bits makes the capacitance of a code depend on the combination of bits, so the step where the top bit turns on and the others turn off was twice the rest. Removing the bottom-plate to bottom-plate capacitors from the extracted netlist brought the ratio to 1.28, and removing every capacitor on the bottom plates to 1.02, so the wiring, not the units, was the cause. Each row of the array now holds one bit (rows 2 to 8 take bits 4 4 3 2 3 4 4, the bottom row bits 1 and 0 beside the dummy), so a track runs only beside the other side's track of its own bit, in proportion to the bit's units, and the collectors sit in pairs of one bit 2.2 um apart. A first version with bits 1 and 0 in the top row read 1.84, because their collectors ran 60 um side by side down to their switches at the bottom (11 fF between bp0p and bp0n against a 40 fF unit); moving them to the bottom row, next to their switches, and spacing the tracks gave 1.24 at tt, 1.22 at slow and 1.26 at fast (signoff run of trim_bank.toml, extracted bank). Code 0 fell from 649 to 526 fF, which widens the range. The planted fault mixed_bank_rows puts two bits back in each row and reads 1.55 to 1.63.
+
+## Q below 0.707 once both banks are drawn
+
+With both banks extracted and the Q capacitor set where Q at codes 0 and 31 agree (756 fF, 22.4 um a side, scratch AC runs of the filter at tt with the capacitor at 21.5, 22.4, 22.8 and 24 um), Q is about 0.69 at every code rather than the 0.707 that C1/C2 = 2 alone would give. The nodes' own conductance adds damping to GQ's. Lowering the Q capacitor further would raise Q at code 12 but spread it by about 1% over the code, so the capacitor stays at the flat point, and the gain at 5 MHz after trim reads about -0.40 dB worst at slow against the -0.51 dB limit of butterworth_shape (trim bench at slow, 30 samples).
