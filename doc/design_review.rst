@@ -189,7 +189,7 @@ The plan's next step, the noise from the unused power budget, was read against i
    * - N18
      - The bank's range is sized on a filter whose V1 bank is schematic. Q drifts from 0.73 at code 0 to 0.69 at code 31 because only V2's bank carries drawn bottom-plate loads, and drawing V1's bank would take 4 to 6% off the range at the extremes, so code 0 at slow would reach only 9.9 to 10.2 MHz against the 10.5 MHz needed.
      - serious
-     - V1's bank is drawn by the same script as a cell of its own and extracted in place. The bank's steps were made even first (N20), which cut the off-state capacitance, and the Q capacitor was set on the filter with both banks drawn (756 fF, where Q at codes 0 and 31 agree). The trim procedure's unit and node values were taken from the bank's mean step and the filter's corners at codes 0 and 31 at tt. Code 0 at 27 C and 1.2 V reaches 10.87 to 11.29 MHz at slow and code 31 reaches 8.83 to 9.19 MHz at fast over 30 samples.
+     - V1's bank is drawn by the same script as a cell of its own and extracted in place. The bank's steps were made even first (N20), which cut the off-state capacitance, and the Q capacitor was set on the filter with both banks drawn (756 fF, where Q at codes 0 and 31 agree). The trim procedure's unit and node values were taken from the bank's mean step and the filter's corners at codes 0 and 31 at tt. Code 0 at 27 C and 1.2 V reaches 10.87 to 11.29 MHz at slow and code 31 reaches 8.83 to 9.19 MHz at fast over 30 samples, and Q at codes 0 and 31 differs by 0.61% at most (signoff run of biquad.toml on commit 174a145).
      - q_over_code at every corner and sample (Q at codes 0 and 31 printed by the trim bench), trim_accuracy, and f3db_code0_mhz and f3db_code31_mhz of the trim bench
    * - N19
      - Shortening the common-mode transient alone cannot bring CI under 30 minutes. The spec group took 2,016 s and the faults 414 s, and the cm transient cannot go below about 25 us (9 us to 90% of vdd, the start-up row's 10 us and a window), which saves about 1,900 CPU s of the 13,580 that the six longest benches used.
@@ -199,5 +199,5 @@ The plan's next step, the noise from the unused power budget, was read against i
    * - N20
      - The drawn bank's most significant step is twice the others. On the extracted filter at tt the corner moves 1.50% from code 14 to 15, 3.17% from 15 to 16 and 1.38% from 16 to 17, so a die whose ideal code falls in that gap trims to about 1.6%, not half a step.
      - serious
-     - The cause was the bottom-plate wiring, not the units: tracks of different bits and sides ran side by side across each row, and an off bit's floating plates carried that coupling across the node (design failures, "Bank steps uneven from bottom-plate coupling"). Each row of the array now holds one bit, and the largest step is 1.22 to 1.26 mean steps.
+     - The cause was the bottom-plate wiring, not the units: tracks of different bits and sides ran side by side across each row, and an off bit's floating plates carried that coupling across the node (design failures, "Bank steps uneven from bottom-plate coupling"). Each row of the array now holds one bit, and the largest step is 1.22 to 1.26 mean steps (signoff run of trim_bank.toml on commit 174a145, extracted bank).
      - even_steps in the bank's own configuration at every corner, and its planted fault mixed_bank_rows

@@ -16,43 +16,46 @@ Each transconductor has a cascoded input pair, whose cascode gate is taken from 
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit b783e39 in the work tree, with edits to the Makefile and this README uncommitted that the run does not read. Its verdict was SIGNOFF PASS (16 of 16 rows, 3 of 3 planted faults). Both integrators of the filter and the bench's next stage are the drawn integrator, extracted by signoff from its layout (the row integrator_extracted counts its 854 wiring capacitors in the netlist of the trim search). The bias cell and the second trim bank on V1 are simulated from their schematics with estimated wire loads. signoff labels every row "on the schematic" because those two cells stay schematic. The model_agreement row compares the real-number model with the transistors at each corner. The datasheet (doc/datasheet.md) gives the same figures with their conditions, and the Model records (doc/model_records.md) hold the model's long records.
+The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit 174a145 in the work tree, with edits to the docs uncommitted that the run does not read. Its verdict was SIGNOFF PASS (17 of 17 rows, 3 of 3 planted faults). Both integrators of the filter, the bench's next stage and the second trim bank on V1 are drawn, and signoff extracts them from their layouts (the row integrator_extracted counts the integrator's 837 wiring capacitors in the netlist of the trim search). The bias cell is simulated from its schematic with estimated wire loads, so signoff labels every row "on the schematic". The model_agreement row compares the real-number model with the transistors at each corner. The datasheet (doc/datasheet.md) gives the same figures with their conditions, and the Model records (doc/model_records.md) hold the model's long records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 0.9627 | % | slow temp=27 vdd=1.2 sample 22 | 0.0314 | 0.9627 | met on the schematic |
-| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 1.8658 | % | fast temp=85 vdd=1.08 | 0.1338 | 1.8658 | met on the schematic |
-| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 31.269 | mV | fast vdd=1.08 sample 24 | 0.17709 | 31.269 | met on the schematic |
-| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | -0.14315 | dB | fast | -0.14315 | -0.033616 | met on the schematic |
-| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -53.992 | dBc | slow | -53.992 | -53.992 | met on the schematic |
+| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 0.954 | % | tt temp=27 vdd=1.2 sample 1 | 0.0182 | 0.954 | met on the schematic |
+| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 1.8845 | % | fast temp=85 vdd=1.08 | 0.1431 | 1.8845 | met on the schematic |
+| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 31.271 | mV | fast vdd=1.08 sample 24 | 0.17713 | 31.271 | met on the schematic |
+| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | -0.14332 | dB | fast | -0.14332 | -0.03366 | met on the schematic |
+| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -54.051 | dBc | slow | -54.051 | -54.051 | met on the schematic |
 | untrimmed differential output offset, sigma from Monte Carlo (transistors) | at most 5 | 2.9227 | mV | fast, sigma of 50 samples | 2.8168 | 2.9227 | met on the schematic |
 | \|noise-based offset sigma / fixed-seed Monte Carlo offset sigma - 1\| at each process corner (transistors) | at most 20 | 1.9639 | % | slow | 1.2214 | 1.9639 | met on the schematic |
 | supply power from a transient after start-up (transistors) | at most 1.2 | 0.66368 | mW | tt | 0.66368 | 0.66368 | met on the schematic |
-| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 197.88 | uVrms | fast | 172.08 | 197.88 | missed on the schematic (stretch) |
+| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 196.67 | uVrms | fast | 171.37 | 196.67 | missed on the schematic (stretch) |
 | -3 dB corner at the nominal trim code (transistors) | at least 9.5, at most 10.5 | 10.199 | MHz | tt | 10.199 | 10.199 | met on the schematic |
-| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 21.153 | dB | fast | 21.153 | 26.477 | met on the schematic |
-| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 65.105 | deg | fast | 65.105 | 83.786 | met on the schematic |
-| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 4.8022 | us | slow | 0.89529 | 4.8022 | met on the schematic |
-| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 | 0.6665 | % | slow | 0.6027 | 0.6665 | met on the schematic |
-| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.1901 | dB | slow temp=27 vdd=1.2 sample 6 | -0.3099 | -0.1901 | met on the schematic |
+| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 20.747 | dB | fast | 20.747 | 26.037 | met on the schematic |
+| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 65.345 | deg | fast | 65.345 | 83.785 | met on the schematic |
+| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 4.8037 | us | slow | 0.89576 | 4.8037 | met on the schematic |
+| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 | 0.6314 | % | fast | 0.4883 | 0.6314 | met on the schematic |
+| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.3958 | dB | slow temp=27 vdd=1.2 sample 28 | -0.3958 | -0.2622 | met on the schematic |
+| \|Q at code 31 / Q at code 0 - 1\| at 27 C and 1.2 V, Q read as the gain where the phase has fallen 90 degrees over the gain at 100 kHz, every process corner and mismatch sample (extracted integrators and V1's bank) | at most 2 | 0.6049 | % | slow temp=27 vdd=1.2 sample 3 | 0.0003 | 0.6049 | met on the schematic |
 | G of the feedback transconductor G2 from its block run in the model's characterisation, within about 10% of its typical design value (94 uS at the first characterisation), so that a slip in R_s shows before trim hides it (extracted integrator) | at least 85, at most 105 | 93.979 | uS | tt | 93.979 | 93.979 | met on the schematic |
-| wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 854 |  | tt | 854 | 854 | met on the schematic |
+| wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 837 |  | tt | 837 | 837 | met on the schematic |
 
-The noise bench splits the output noise power by device group, from each device's noise parts in the same .noise run (the same signoff run, extracted integrators). The loads and tails make 85% of it, so the stretch row is a matter of their current density and of the capacitance.
+The noise bench splits the output noise power by device group, from each device's noise parts in the same .noise run (the same signoff run, extracted integrators and bank). The loads and tails make 85% of it, so the stretch row is a matter of their current density and of the capacitance.
 
 | Group | tt | slow | fast |
 |---|---|---|---|
-| fixed loads | 40.6% | 42.5% | 39.7% |
+| fixed loads | 40.6% | 42.4% | 39.7% |
 | tails | 29.7% | 28.8% | 30.0% |
 | controlled loads | 14.9% | 13.1% | 16.0% |
-| R_s | 10.6% | 11.3% | 10.1% |
-| input pairs | 3.4% | 3.6% | 3.2% |
+| R_s | 10.6% | 11.2% | 10.1% |
+| input pairs | 3.4% | 3.6% | 3.3% |
 | source resistors of the bench | 0.8% | 0.7% | 0.9% |
-| cascodes, trim bank, cmfb, bias, next stage | under 0.03% | under 0.03% | under 0.03% |
-| flicker parts, over all groups | 4.7% | 4.3% | 5.3% |
-| total (noise_uv) | 186.9 uVrms | 172.1 uVrms | 197.9 uVrms |
+| cascodes, trim banks, cmfb, bias, next stage | under 0.03% | under 0.03% | under 0.03% |
+| flicker parts, over all groups | 4.8% | 4.4% | 5.3% |
+| total (noise_uv) | 185.8 uVrms | 171.4 uVrms | 196.7 uVrms |
 
-The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS (on commit b783e39 in the work tree, damped_cm 25.8 mV worst at fast): zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches.
+The trim bench also prints the bank's range and Q on every die at 27 C and 1.2 V (same run, 30 samples a corner). Code 0 reaches 10.87 to 11.29 MHz at slow and code 31 reaches 8.83 to 9.19 MHz at fast, so the range covers 10 MHz plus 5% at both ends with the samples' spread. Q reads 0.675 to 0.709 over all dies and both codes, and the two codes of one die differ by 0.61% at most (row q_over_code).
+
+The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS (on commit 174a145 in the work tree, damped_cm 25.8 mV worst at fast): zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches. The drawn bank alone passes `signoff run signoff/trim_bank.toml` with SIGNOFF PASS on the same work tree: zero DRC errors, an LVS match, its row even_steps (largest code step 1.22 to 1.26 mean steps over the corners) and the planted fault mixed_bank_rows, which that row catches.
 
 ## Use
 
@@ -65,11 +68,11 @@ make check    # the test suites, the rule check of the layout, signoff run on ea
 
 After the build, `make` shows the filter working in a few minutes: the AC response at code 12 with its corner (about 15 s), the trim search on the nominal die at 27 C and 1.2 V with each code it measured (about 15 s), and the noise-based mismatch ranking by schematic device with its sign check (about 3 minutes, most of it the sign check). `make benches` runs every bench once at tt with all its samples, about 1,800 CPU seconds of ngspice (the tt share of the budget under CI time).
 
-`bash .ci/run` installs the Debian packages that are missing (Icarus among them) and runs `make check` with an empty HOME. `make records` characterises the model at tt, slow and fast and runs its long records (HD3 against level, the response at every code) into doc/model_records.md, and `make plots` draws the datasheet's plots from the last signoff run and those records (it installs matplotlib with pip where it is missing). The plots name the run by its commit, which is HEAD unless you give it as `make plots RUN_COMMIT=...`, and the script stops when the decks that the run read differ from that commit's. Both stay outside CI. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
+`bash .ci/run` installs the Debian packages that are missing (Icarus among them) and runs `make check` with an empty HOME. `make records` characterises the model at tt, slow and fast and runs its long records (HD3 against level, the response at every code) into doc/model_records.md, and `make plots` draws the datasheet's plots from the last signoff run and those records (it installs matplotlib with pip where it is missing). The plots name the run by its commit, which is HEAD unless you give it as `make plots RUN_COMMIT=...`, and the script stops when the decks that the run read differ from that commit's. Both stay outside CI. While you design, run one bench at one corner, for example `signoff sim signoff/biquad.toml ac --corner tt`. `make layout` draws the integrator into build/gds/integrator.gds and V1's bank into build/gds/trim_bank.gds, and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (doc/crossings.md keeps the figures).
 
 ## CI time
 
-CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,005 s and the planted faults 173 s on 8 cores, 1,179 s in all, where the landed run before it took 2,016 s and 414 s. The tests take about 1 minute and the integrator's configuration 13 s. The table gives each bench's ngspice CPU time in that run, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out). Use it as the budget: a new bench or configuration states its CPU time here.
+CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,094 s and the planted faults 188 s on 8 cores, 1,282 s in all (21.4 minutes of wall time, 108 minutes of CPU for the whole signoff process). The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out); that run took 1,005 s and 173 s, so the spec group has grown 9% since, with the drawn second bank extracted in every deck. Use it as the budget: a new bench or configuration states its CPU time here.
 
 | Bench | Runs | ngspice CPU (s) | What bounds its length |
 |---|---|---|---|
@@ -86,6 +89,7 @@ CI runs `make check`, whose time is almost all the filter configuration's signof
 | ac | 3 | 17 | one AC sweep |
 | power | 1 | 11 | as cm |
 | faults | 3 entries | 284 | uncrossed_damping reruns the function bench at three corners (256 s) |
+| bank (trim_bank.toml) | 3 | under 5 | one AC point at 10 MHz for each of the 32 codes, on the bank alone |
 
 Every operating point except the startup bench's starts at gmin stepping (noopiter), because the direct Newton attempt fails on this filter and costs about 1.8 s an op. The startup bench starts from uic, which noopiter would turn into an op (the design failures say how that moved the held start).
 
@@ -106,7 +110,11 @@ The corner must be trimmed through the receiver's own next stage with that path'
 
 ![Drawn integrator](doc/integrator_layout.png)
 
-The drawn integrator (made by `make layout`, picture by layout/render.py) is about 192 um by 268 um. The trim bank sits at the bottom with its outputs facing up, and above it the input transconductor, the feedback transconductor (flipped so that their vdd rails meet) and the cmfb. The outp and outn wires run in mirror-image trunks on the two sides of the column. Each input pair is a cross-quad with dummies, the tails are common-centroid, the loads and cascodes interdigitated with dummies, and the bank's binary groups are whole units with p and n columns interleaved inside a ring of dummy units. layout/rules.py measures LU.b and the wide-line spacing on the GDS in `make check`.
+The drawn integrator (made by `make layout`, picture by layout/render.py) is about 192 um by 268 um. The trim bank sits at the bottom with its outputs facing up, and above it the input transconductor, the feedback transconductor (flipped so that their vdd rails meet) and the cmfb. The outp and outn wires run in mirror-image trunks on the two sides of the column. Each input pair is a cross-quad with dummies, the tails are common-centroid, the loads and cascodes interdigitated with dummies, and the bank's binary groups are whole units with p and n columns interleaved inside a ring of dummy units. layout/rules.py measures LU.b and the wide-line spacing on both GDS files in `make check`.
+
+![Drawn trim bank](doc/trim_bank_layout.png)
+
+V1's second bank is the same script's cell drawn alone (picture by layout/render.py), about 126 um by 81 um, and V2's bank inside the integrator is the same cell. Each row of the unit array holds one bit, so the bottom-plate tracks of a row belong to the two sides of that bit alone: rows 2 to 8 hold bits 4 4 3 2 3 4 4 about the centre, and the bottom row, next to the small bits' switches, holds bit 1 in the inner columns and bit 0 in an outer one beside a dummy. The collectors of each bit run as a pair, 2.2 um from the next bit's. The bank's own configuration, signoff/trim_bank.toml, checks DRC and LVS of the bank alone and holds its largest code step within 1.5 mean steps (row even_steps, from the differential capacitance at every code, Im(Y) at 10 MHz on the extracted bank), with the planted fault mixed_bank_rows, which puts two bits back in each row.
 
 ## Files
 
@@ -114,14 +122,14 @@ The drawn integrator (made by `make layout`, picture by layout/render.py) is abo
 |---|---|
 | xschem/ | leaf cells and symbols (transconductor, cmfb, bias, trim_bank), drawn by hand. rs_chain.py typed out the 20 R_s segments of the transconductor sheet |
 | spice/ | integrator.spice and biquad.spice, written by hand |
-| layout/ | one Magic Tcl file a block, integrator.tcl that places and wires them, the resistor blocking step, the rule check and the picture script |
-| benches/ | one ngspice deck a bench, the shared fixture and headroom report, noise_groups.tcl (the noise bench's split by device group), the integrator's own bench, and the crossing runs |
+| layout/ | one Magic Tcl file a block (trim_bank.tcl also writes the bank alone, as V1 carries it), integrator.tcl that places and wires them, the resistor blocking step, the rule check and the picture script |
+| benches/ | one ngspice deck a bench, the shared fixture and headroom report, noise_groups.tcl (the noise bench's split by device group), the integrator's own bench, the bank's own bench with bank_steps.tcl (its steps from the capacitance at every code), and the crossing runs |
 | trim/ | trim.tcl, the tester trim search and its ngspice measurement |
 | mismatch/ | the noise-based mismatch analysis, a package of one namespace: mismatch.tcl (command line, loads the parts), netlist.tcl, devices.tcl (matches the extracted integrator's devices to its schematic), wrapper.tcl, spice.tcl, estimate.tcl, signs.tcl, montecarlo.tcl |
 | model/ | biquad.sv, the real-number model; characterize.tcl, its parameters from block runs; bench.tcl, the model bench; corner_tb.sv, hd3_tb.sv and response_tb.sv, its Icarus benches; records.tcl, the long records |
-| signoff/ | biquad.toml and integrator.toml, the locked limits files, and pending |
+| signoff/ | biquad.toml, integrator.toml and trim_bank.toml, the locked limits files, and pending |
 | tests/ | tcltest suites and the rule-check tests, run by tests/all.tcl, own inputs in tests/cases, planted bugs in tests/faults |
-| doc/ | datasheet.md with its plots (drawn by plots.py), model_records.md (written by model/records.tcl), design_review.rst, failures.md, crossings.md and the layout picture |
+| doc/ | datasheet.md with its plots (drawn by plots.py), model_records.md (written by model/records.tcl), design_review.rst, failures.md, crossings.md and the layout pictures |
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver: a fully differential second-order Butterworth gm-C lowpass with a 10 MHz -3 dB corner. A 5-bit capacitor code trims the corner to within 2% on the tester, and the code then holds the corner within 5% from 1.08 to 1.32 V and -20 to 85 C. The IP is analog only. It has no clock and no logic of its own: the trim code comes from the chip's register file on five pins, so there is no synthesis or OpenROAD flow for it.
 
-It is delivered as transistor-level schematics (xschem), the drawn integrator (Magic script, GDS built by `make layout`), a tester trim procedure (trim/trim.tcl), a noise-based mismatch analysis tool (mismatch/), and a real-number SystemVerilog model (model/biquad.sv) with per-corner parameters characterised from block runs.
+It is delivered as transistor-level schematics (xschem), the drawn integrator and the drawn second trim bank (Magic scripts, GDS built by `make layout`), a tester trim procedure (trim/trim.tcl), a noise-based mismatch analysis tool (mismatch/), and a real-number SystemVerilog model (model/biquad.sv) with per-corner parameters characterised from block runs.
 
 ## Block diagram
 
@@ -54,7 +54,7 @@ with f each transconductor's tail-limited large-signal curve and g(V) the node's
 The tester procedure is trim/trim.tcl (`trim::search_code`). It runs at 27 C and 1.2 V:
 
 1. Set the code to 12 and measure the -3 dB corner.
-2. Compute the code that brings the corner to 10 MHz from the bank's design values (fixed 0.85 pF, unit 40.5 fF, node 1.163 pF a side), and clamp it to 0..31.
+2. Compute the code that brings the corner to 10 MHz from the bank's design values (fixed 0.85 pF, unit 36.2 fF, node 0.796 pF a side; the unit is the drawn bank's mean step, which its bottom-plate wiring keeps under the MIM's 40.5 fF), and clamp it to 0..31.
 3. Measure at that code. While the error is more than half a code step and one step towards the target improves it, take that step and measure again.
 4. Keep the best code, and flag it as saturated if the search stopped at code 0 or 31 still outside half a step. Write the code to the chip's register file.
 5. Verify: the last measurement at the chosen code is the trimmed corner, and it is reported with the code.
@@ -63,34 +63,50 @@ The corner must be read through the receiver's own next stage, with that path's 
 
 ## Performance
 
-Every figure below is from `signoff run signoff/biquad.toml` on commit b783e39 in the work tree (SIGNOFF PASS, 16 of 16 rows and 3 of 3 planted faults, 20 minutes), except damped_cm, which is from `signoff run signoff/integrator.toml` on the same work tree (SIGNOFF PASS, DRC, LVS and its own row). The Netlist column says what was simulated. "Extracted" means the filter with both integrators and the next stage's integrator extracted from the drawn layout (854 wiring capacitors each, capacitance only), and the bias cell and V1's second bank from their schematics with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because those two cells stay schematic. "Model" means the real-number model with the parameters characterised at that corner.
+Every figure below is from `signoff run signoff/biquad.toml` on commit 174a145 in the work tree (SIGNOFF PASS, 17 of 17 rows and 3 of 3 planted faults, 21 minutes), except damped_cm and even_steps, which are from `signoff run signoff/integrator.toml` and `signoff run signoff/trim_bank.toml` on the same work tree (SIGNOFF PASS, each with DRC, LVS, its own row and its planted fault). The Netlist column says what was simulated. "Extracted" means the filter with both integrators, the next stage's integrator and V1's second trim bank extracted from the drawn layout (837 wiring capacitors in each integrator, capacitance only), and the bias cell from its schematic with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because the bias cell stays schematic. "Model" means the real-number model with the parameters characterised at that corner.
 
 Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C), vcm 0.70 V. Rows with mismatch use fixed-seed samples: 30 for the trim, shape and common-mode rows, 50 for the offset and 100 for the mismatch tool's Monte Carlo.
 
 | Row | Limit | Result | Worst case | Netlist |
 |---|---|---|---|---|
-| trim_accuracy: after the trim procedure, \|f-3dB - 10 MHz\| / 10 MHz | at most 2% | 0.03 to 0.96% | slow, sample 22 | extracted |
-| held_accuracy: trimmed code held over 1.08 to 1.32 V and -20 to 85 C | at most 5% | 0.13 to 1.87% | fast, 85 C, 1.08 V | extracted |
+| trim_accuracy: after the trim procedure, \|f-3dB - 10 MHz\| / 10 MHz | at most 2% | 0.02 to 0.95% | tt, sample 1 | extracted |
+| held_accuracy: trimmed code held over 1.08 to 1.32 V and -20 to 85 C | at most 5% | 0.14 to 1.88% | fast, 85 C, 1.08 V | extracted |
 | cm_low_supply: \|output common mode - vcm\| at 1.08 V | at most 50 mV | 0.2 to 31.3 mV | fast, sample 24 | extracted |
 | passband_gain: gain at 100 kHz | -0.5 to 0.5 dB | -0.14 to -0.03 dB | fast | extracted |
-| linearity: HD3, 200 mVpp differential at 1 MHz | at most -40 dBc | -54.0 dBc | slow | extracted |
+| linearity: HD3, 200 mVpp differential at 1 MHz | at most -40 dBc | -54.1 dBc | slow | extracted |
 | offset_sigma: untrimmed output offset, Monte Carlo sigma | at most 5 mV | 2.82 to 2.92 mV | fast | extracted |
 | nbma_agreement: noise-based offset sigma against Monte Carlo | at most 20% | 1.2 to 2.0% | slow | extracted |
 | power: supply power after start-up, tt | at most 1.2 mW | 0.66 mW | tt | extracted |
-| noise (stretch): output noise 1 kHz to 10 MHz, from .noise | at most 150 uVrms | 172 to 198 uVrms, missed | fast | extracted |
+| noise (stretch): output noise 1 kHz to 10 MHz, from .noise | at most 150 uVrms | 171 to 197 uVrms, missed | fast | extracted |
 | function_typical: -3 dB corner at code 12, tt | 9.5 to 10.5 MHz | 10.20 MHz | tt | extracted |
-| function_corners: 1 MHz over 40 MHz tone, code 12 | at least 18 dB | 21.2 to 26.5 dB | fast | extracted |
-| cmfb_stability: phase margin of each common-mode loop, codes 0 and 31 | at least 45 deg | 65.1 to 83.8 deg | fast | extracted |
+| function_corners: 1 MHz tone over the strongest other output component (the 40 MHz tone), code 12 | at least 18 dB | 20.7 to 26.0 dB | fast | extracted |
+| cmfb_stability: phase margin of each common-mode loop, codes 0 and 31 | at least 45 deg | 65.3 to 83.8 deg | fast | extracted |
 | bias_startup: start-up delay of the reference | at most 10 us | 0.9 to 4.8 us | slow | extracted (bias schematic) |
-| model_agreement: model f-3dB against the transistors', code 12 | at most 3% | 0.60 to 0.67% | slow | model against extracted |
-| butterworth_shape: gain at 5 MHz after trim | -0.51 to -0.01 dB | -0.31 to -0.19 dB | slow, sample 6 | extracted |
+| model_agreement: model f-3dB against the transistors', code 12 | at most 3% | 0.49 to 0.63% | fast | model against extracted |
+| butterworth_shape: gain at 5 MHz after trim | -0.51 to -0.01 dB | -0.40 to -0.26 dB | slow, sample 28 | extracted |
+| q_over_code: Q at code 31 against code 0 at 27 C and 1.2 V | at most 2% | 0.00 to 0.60% | slow, sample 3 | extracted |
 | feedback_transconductance: G2 from its block run, tt | 85 to 105 uS | 94.0 uS | tt | extracted |
-| integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 854 | tt | extracted |
+| integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 837 | tt | extracted |
 | damped_cm: damped integrator's output common mode at 1.08 V | at most 30 mV | 6.2 to 25.8 mV | fast | extracted |
+| even_steps: largest code step of the bank alone over its mean step | at most 1.5 | 1.22 to 1.26 | fast | extracted bank |
 
-The noise row is a stretch goal of the specification and gates nothing. The noise bench splits the output noise power by device group from each device's noise parts in the same run. At tt the fixed loads give 40.6%, the tails 29.7%, the controlled loads 14.9%, R_s 10.6%, the input pairs 3.4% and the bench's source resistors 0.8%, and the flicker parts of all devices together 4.7% (slow and fast within 2.5 points of these). Reaching 150 uVrms would take more capacitance and more current density in the loads and tails.
+The noise row is a stretch goal of the specification and gates nothing. The noise bench splits the output noise power by device group from each device's noise parts in the same run. At tt the fixed loads give 40.6%, the tails 29.7%, the controlled loads 14.9%, R_s 10.6%, the input pairs 3.4% and the bench's source resistors 0.8%, and the flicker parts of all devices together 4.8% (slow and fast within 2 points of these). Reaching 150 uVrms would take more capacitance and more current density in the loads and tails.
 
-Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting) fails function_corners (14.8 dB at fast); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.40 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.06 against 16.42 MHz, 2.1%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration.
+Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting, so the filter oscillates near 6 MHz) fails function_corners (-20.6 to -13.1 dB); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.42 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.27 against 16.43 MHz, 1.0%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration, and mixed_bank_rows (two bits in each row of the bank) fails even_steps in the bank's configuration.
+
+## Trim bank
+
+Each node carries one bank: a fixed 0.85 pF and 31 units of 40.5 fF a side in binary groups, each group's bottom plates switched to vss by an NMOS sized 0.5 um a unit. V1 carries a second bank and the 756 fF Q capacitor, so that C1 stays twice C2 at every code. Drawn, a unit that is switched off keeps about 4 fF of bottom-plate wiring, so a code step is about 36 fF a side (the bank's mean differential step is 18.1 fF at tt, 20.1 fF at slow and 16.2 fF at fast, bank bench of the trim bank's configuration). Each row of the unit array holds one bit, so the steps stay in proportion to the units: the largest step is 1.22 to 1.26 mean steps.
+
+In the run named under Performance, at 27 C and 1.2 V over 30 samples a corner:
+
+| Corner | Code 0 | Code 31 | Chosen codes | Q at codes 0 and 31 | Worst Q difference |
+|---|---|---|---|---|---|
+| tt | 12.55 to 13.04 MHz | 7.46 to 7.75 MHz | 11 to 14 | 0.682 to 0.702 | 0.13% |
+| slow | 10.87 to 11.29 MHz | 6.39 to 6.63 MHz | 4 to 6 | 0.675 to 0.699 | 0.60% |
+| fast | 14.65 to 15.23 MHz | 8.83 to 9.19 MHz | 22 to 24 | 0.688 to 0.709 | 0.53% |
+
+Code 0 at slow and code 31 at fast both reach 5% beyond 10 MHz on every sample, and no code saturated.
 
 ## Real-number model
 
@@ -115,11 +131,11 @@ From the model bench (model/bench.tcl) in the signoff run named under Performanc
 
 | Corner | Model f-3dB | Transistor f-3dB | Agreement | Halved step moves the corner by | G1, G2 | Input offset sigma |
 |---|---|---|---|---|---|---|
-| tt | 10.145 MHz | 10.206 MHz | 0.60% | 0.006% | 96.5, 94.0 uS | 2.99 mV |
-| slow | 8.601 MHz | 8.659 MHz | 0.67% | 0.005% | 88.7, 86.4 uS | 2.89 mV |
-| fast | 11.915 MHz | 11.991 MHz | 0.63% | 0.009% | 105.0, 102.1 uS | 3.04 mV |
+| tt | 10.269 MHz | 10.207 MHz | 0.60% | 0.007% | 96.5, 94.0 uS | 2.99 mV |
+| slow | 8.709 MHz | 8.667 MHz | 0.49% | 0.005% | 88.7, 86.4 uS | 2.89 mV |
+| fast | 12.053 MHz | 11.978 MHz | 0.63% | 0.009% | 105.0, 102.1 uS | 3.04 mV |
 
-The model reads about 0.6% low at every corner. The drawn bank's code steps are not uniform (its top bit adds about 15 fF a unit differentially against about 12 fF for the lower bits), and the model's C(n) is a straight line fitted through codes 0, 1, 16 and 31, which puts code 12 a fraction of a step off.
+The model reads 0.5 to 0.6% high at every corner. Its C(n) is a straight line fitted through codes 0, 1, 16 and 31, and code 12 need not lie on it: the drawn bank's two small bits, in the array's bottom row, step about 5% less a unit than the others (bank bench at tt). The code-by-code comparison was not run.
 
 ## Long records on the model
 
@@ -159,7 +175,7 @@ The drawn integrator, about 192 um by 268 um (made by `make layout`, picture by 
 
 ## Known limits
 
-- Output noise is 172 to 198 uVrms against the 150 uVrms stretch goal (above).
-- Q moves from about 0.73 at code 0 to 0.69 at code 31, because the drawn bank's bottom plates load V2 (about 270 fF a side at code 0) while V1's second bank stays schematic. butterworth_shape holds at every corner and sample.
+- Output noise is 171 to 197 uVrms against the 150 uVrms stretch goal (above).
+- Q sits at about 0.69 rather than 0.707, because the nodes' own conductance adds damping to GQ's (the Q capacitor is set where Q is the same at codes 0 and 31). The gain at 5 MHz after trim reads -0.40 dB worst against the -0.51 dB limit of butterworth_shape.
 - At ff, 85 C, 1.08 V the input cascode keeps 115 to 126 mV of Vds, under its Vdsat, and the output common mode sits 23 to 24 mV off vcm without mismatch. Every row is still met there (Crossings, Figures).
 - The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 1.9 dB cleaner than the filter's at slow.

@@ -114,3 +114,7 @@ The drawn bank, extracted alone, stepped 50.5 fF differentially from code 15 to 
 ## Q below 0.707 once both banks are drawn
 
 With both banks extracted and the Q capacitor set where Q at codes 0 and 31 agree (756 fF, 22.4 um a side, scratch AC runs of the filter at tt with the capacitor at 21.5, 22.4, 22.8 and 24 um), Q is about 0.69 at every code rather than the 0.707 that C1/C2 = 2 alone would give. The nodes' own conductance adds damping to GQ's. Lowering the Q capacitor further would raise Q at code 12 but spread it by about 1% over the code, so the capacitor stays at the flat point, and the gain at 5 MHz after trim reads about -0.40 dB worst at slow against the -0.51 dB limit of butterworth_shape (trim bench at slow, 30 samples).
+
+## Function bench blind to an oscillating filter
+
+With both banks drawn, the planted fault uncrossed_damping (GQ wired non-inverting) read 25.6, 23.6 and 34.5 dB at tt, slow and fast on the function bench, above its 18 dB row, so the fault was no longer caught (signoff run of biquad.toml, faults group). The faulted filter oscillates near 6 MHz at about 0.94 V peak, and the bench read only the ratio of its two input tones, whose bins the oscillation leaves almost alone. With the integrators as drawn before, the same fault had read 14.8 dB at fast by the accident of where the oscillation fell. The bench now divides the 1 MHz output by the strongest other component up to 39 MHz or the 40 MHz tone, whichever is larger, which in a working filter is the 40 MHz tone: the healthy figures are unchanged (20.747 dB at fast) and the faulted filter reads -16.8 dB at fast.
