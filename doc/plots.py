@@ -172,6 +172,8 @@ def describe_run(folder, values, named):
         raise DataError(f"{show(os.path.join(folder, 'spec', 'values.csv'))} holds no integrator_extracted row, "
                         "so the netlist of its figures is unknown")
     netlist = "filter with its integrators extracted" if min(counts) >= 1 else "filter with schematic integrators"
+    if os.path.isfile(os.path.join(folder, "cells", "trim_bank", "flat.spice")):
+        netlist = netlist.replace("integrators extracted", "integrators and V1's bank extracted")
     return report, ", ".join(parts), netlist, top
 
 

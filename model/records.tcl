@@ -143,6 +143,11 @@ proc records::read_signoff_linearity {folder} {
     }
     set netlist [expr {[tcl::mathfunc::min {*}$counts] >= 1 ? "the filter with its integrators extracted" \
         : "the filter with schematic integrators"}]
+
+    # Name V1's bank where the run extracted it too
+    if {[file isfile [file join $folder cells trim_bank flat.spice]]} {
+        set netlist [string map {"integrators extracted" "integrators and V1's bank extracted"} $netlist]
+    }
     return [dict create hd3 $hd3 netlist $netlist]
 }
 

@@ -135,19 +135,19 @@ From the model bench (model/bench.tcl) in the signoff run named under Performanc
 | slow | 8.709 MHz | 8.667 MHz | 0.49% | 0.005% | 88.7, 86.4 uS | 2.89 mV |
 | fast | 12.053 MHz | 11.978 MHz | 0.63% | 0.009% | 105.0, 102.1 uS | 3.04 mV |
 
-The model reads 0.5 to 0.6% high at every corner. Its C(n) is a straight line fitted through codes 0, 1, 16 and 31, and code 12 need not lie on it: the drawn bank's two small bits, in the array's bottom row, step about 5% less a unit than the others (bank bench at tt). The code-by-code comparison was not run.
+The model reads 0.5 to 0.6% high at every corner. Its C(n) is a straight line fitted through codes 0, 1, 16 and 31, and code 12 need not lie on it: the drawn bank's two small bits, in the array's bottom row, step about 5% less a unit than the others (bank bench at tt). At codes 0 and 31 the two differ by only 0.31% and 0.34% at tt (Long records, below).
 
 ## Long records on the model
 
-`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on the commit of the run named under Performance. Model figures, code 12, 1 MHz:
+`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on commit b44a1c1, whose cells, decks and model equal those of the run named under Performance. Model figures, code 12, 1 MHz:
 
 | Input (mVpp differential) | 100 | 200 | 300 | 400 |
 |---|---|---|---|---|
-| HD3 at tt (dBc) | -71.8 | -59.0 | -50.8 | -44.5 |
-| HD3 at slow (dBc) | -68.9 | -55.9 | -47.4 | -40.8 |
-| HD3 at fast (dBc) | -70.1 | -57.7 | -50.1 | -44.3 |
+| HD3 at tt (dBc) | -72.0 | -59.2 | -51.0 | -44.7 |
+| HD3 at slow (dBc) | -69.1 | -56.1 | -47.6 | -41.0 |
+| HD3 at fast (dBc) | -70.1 | -57.8 | -50.2 | -44.4 |
 
-At 200 mVpp and slow the model reads -55.9 dBc against the extracted filter's -54.0 dBc (the linearity row), 1.9 dB cleaner: use the model's distortion as a guide, and the linearity row as the figure. The same records give the model's corner at every code: at tt it runs from 12.59 MHz at code 0 to 7.75 MHz at code 31, where the trim bench of the same run read 12.57 and 7.74 MHz on the transistors (0.13% and 0.19% apart, against 0.60% at code 12, which the straight line through the drawn bank's uneven steps explains).
+At 200 mVpp and slow the model reads -56.1 dBc against the extracted filter's -54.1 dBc (the linearity row), 2.05 dB cleaner, just beyond the 2 dB within which the Model records call the two alike, and they say so: use the model's distortion as a guide, and the linearity row as the figure. The same records give the model's corner at every code: at tt it runs from 12.98 MHz at code 0 to 7.72 MHz at code 31, where the trim bench of the same run read 12.94 and 7.69 MHz on the transistors (0.31% and 0.34% apart, against 0.60% at code 12).
 
 ## Plots
 
@@ -178,4 +178,4 @@ The drawn integrator, about 192 um by 268 um (made by `make layout`, picture by 
 - Output noise is 171 to 197 uVrms against the 150 uVrms stretch goal (above).
 - Q sits at about 0.69 rather than 0.707, because the nodes' own conductance adds damping to GQ's (the Q capacitor is set where Q is the same at codes 0 and 31). The gain at 5 MHz after trim reads -0.40 dB worst against the -0.51 dB limit of butterworth_shape.
 - At ff, 85 C, 1.08 V the input cascode keeps 115 to 126 mV of Vds, under its Vdsat, and the output common mode sits 23 to 24 mV off vcm without mismatch. Every row is still met there (Crossings, Figures).
-- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 1.9 dB cleaner than the filter's at slow.
+- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 2.05 dB cleaner than the filter's at slow.

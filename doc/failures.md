@@ -118,3 +118,7 @@ With both banks extracted and the Q capacitor set where Q at codes 0 and 31 agre
 ## Function bench blind to an oscillating filter
 
 With both banks drawn, the planted fault uncrossed_damping (GQ wired non-inverting) read 25.6, 23.6 and 34.5 dB at tt, slow and fast on the function bench, above its 18 dB row, so the fault was no longer caught (signoff run of biquad.toml, faults group). The faulted filter oscillates near 6 MHz at about 0.94 V peak, and the bench read only the ratio of its two input tones, whose bins the oscillation leaves almost alone. With the integrators as drawn before, the same fault had read 14.8 dB at fast by the accident of where the oscillation fell. The bench now divides the 1 MHz output by the strongest other component up to 39 MHz or the 40 MHz tone, whichever is larger, which in a working filter is the 40 MHz tone: the healthy figures are unchanged (20.747 dB at fast) and the faulted filter reads -16.8 dB at fast.
+
+## Model HD3 just over 2 dB from the filter's
+
+With both banks drawn, the model at slow reads -56.10 dBc at 200 mVpp and 1 MHz against the linearity row's -54.05 dBc, 2.05 dB apart, where the run before read -55.90 against -53.99 dBc (Model records, `make records` on commit b44a1c1). Both moved by 0.1 to 0.2 dB with the node capacitances, and the records state the difference as they must beyond 2 dB. The model's curves were not changed.
