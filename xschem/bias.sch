@@ -8,21 +8,22 @@ T {Constant-gm bias} -660 -560 0 0 0.5 0.5 {}
 T {MPA mirror, MPB vbp reference,
 five vbp unit fingers each} -660 -400 0 0 0.2 0.2 {}
 T {MN1 vbn reference,
-five unit fingers} -660 -150 0 0 0.2 0.2 {}
+five vbn unit fingers} -660 -150 0 0 0.2 0.2 {}
 T {MNC cascode holds MN2's
-drain at MN1's, so the current
-moves 1.1% from 1.08 to 1.32 V
-instead of 9%} 80 -235 0 0 0.2 0.2 {}
-T {MN2 K = 4} 110 -130 0 0 0.2 0.2 {}
-T {RB 4.5 kOhm sets the reference,
-about 11 uA at tt} 110 -40 0 0 0.2 0.2 {}
+drain near MN1's, so the current
+barely moves with the supply} 80 -235 0 0 0.2 0.2 {}
+T {MN2 K = 2. A smaller K than 4 takes
+30 mV off RB's drop, which MNC and MN2
+share at 1.08 V} 110 -130 0 0 0.2 0.2 {}
+T {RB 2.2 kOhm sets the reference,
+about 21 uA at tt} 110 -40 0 0 0.2 0.2 {}
 T {MQB one vbp unit
 for the cascode bias} 480 -390 0 0 0.2 0.2 {}
 T {MDB1 replica of
 MNC's density} 480 -265 0 0 0.2 0.2 {}
-T {MDB2 replica of MN1,
-one unit finger, so
-MN2's drain sits at vbn} 480 -145 0 0 0.2 0.2 {}
+T {MDB2 two vbn unit fingers at one unit's
+current, so MN2's drain sits about 50 mV
+under vbn and MNC keeps its Vdsat at ss, cold} 480 -145 0 0 0.2 0.2 {}
 T {MS1 start-up pull-up,
 well under 1 uA} 880 -400 0 0 0.2 0.2 {}
 T {MS2 pulls st low once vbn is up,
@@ -39,8 +40,8 @@ C {iopin.sym} -700 -440 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -700 120 0 1 {name=p4 lab=vss}
 N -700 -440 1400 -440 {lab=vdd}
 N -700 120 1400 120 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -360 0 1 {name=MPA l=4u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -360 0 0 {name=MPB l=4u w=48u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -360 0 1 {name=MPA l=4u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -360 0 0 {name=MPB l=4u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -200 -390 -200 -440 {lab=vdd}
 N -200 -360 -210 -360 {lab=vdd}
 N -210 -360 -210 -440 {lab=vdd}
@@ -57,7 +58,7 @@ N 0 -300 120 -300 {lab=vbp}
 N 120 -300 120 -360 {lab=vbp}
 N 120 -360 360 -360 {lab=vbp}
 C {lab_wire.sym} 240 -360 0 0 {name=l1 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -250 0 1 {name=MNC l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -250 0 1 {name=MNC l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 0 -250 -10 -250 {lab=vss}
 N -10 -250 -10 -205 {lab=vss}
 C {lab_pin.sym} -10 -205 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -67,8 +68,8 @@ N 40 -250 320 -250 {lab=vcasb}
 N 320 -250 320 -290 {lab=vcasb}
 N 320 -290 400 -290 {lab=vcasb}
 C {lab_wire.sym} 360 -290 0 0 {name=l4 sig_type=std_logic lab=vcasb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -130 0 1 {name=MN1 l=2u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -130 0 0 {name=MN2 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -130 0 1 {name=MN1 l=4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -130 0 0 {name=MN2 l=4u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -200 -330 -200 -180 {lab=vbn}
 N -200 -180 -200 -160 {lab=vbn}
 C {lab_wire.sym} -200 -250 0 1 {name=l5 sig_type=std_logic lab=vbn}
@@ -84,15 +85,15 @@ N 10 -130 10 -85 {lab=vss}
 C {lab_pin.sym} 10 -85 0 1 {name=l6 sig_type=std_logic lab=vss}
 N 0 -100 0 -60 {lab=rb}
 C {lab_wire.sym} 0 -70 0 0 {name=l7 sig_type=std_logic lab=rb}
-C {sg13g2_pr/rppd.sym} 0 -30 0 0 {name=RB w=1u l=17u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 0 -30 0 0 {name=RB w=1u l=8.3u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N 0 0 0 120 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -360 0 0 {name=MQB l=4u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -360 0 0 {name=MQB l=4u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 400 -390 400 -440 {lab=vdd}
 N 400 -360 410 -360 {lab=vdd}
 N 410 -360 410 -440 {lab=vdd}
 N 400 -330 400 -290 {lab=vcasb}
 N 400 -290 400 -280 {lab=vcasb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -250 0 1 {name=MDB1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -250 0 1 {name=MDB1 l=1u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 440 -250 440 -290 {lab=vcasb}
 N 440 -290 400 -290 {lab=vcasb}
 N 400 -250 390 -250 {lab=vss}
@@ -101,7 +102,7 @@ C {lab_pin.sym} 390 -205 0 0 {name=l8 sig_type=std_logic lab=vss}
 N 400 -220 400 -180 {lab=ddb}
 N 400 -180 400 -160 {lab=ddb}
 C {lab_wire.sym} 400 -200 0 1 {name=l9 sig_type=std_logic lab=ddb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=MDB2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -130 0 1 {name=MDB2 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 440 -130 440 -180 {lab=ddb}
 N 440 -180 400 -180 {lab=ddb}
 N 400 -100 400 120 {lab=vss}
@@ -117,7 +118,7 @@ N 760 -330 760 -300 {lab=st}
 N 760 -300 760 -200 {lab=st}
 N 760 -200 760 -160 {lab=st}
 C {lab_wire.sym} 760 -250 0 1 {name=l11 sig_type=std_logic lab=st}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -130 0 0 {name=MS2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -130 0 0 {name=MS2 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -130 700 -130 {lab=vbn}
 C {lab_pin.sym} 700 -130 0 0 {name=l12 sig_type=std_logic lab=vbn}
 N 760 -100 760 120 {lab=vss}

@@ -6,27 +6,30 @@ S {}
 E {}
 T {Source-degenerated transconductor} -1300 -780 0 0 0.5 0.5 {}
 T {The input transconductors G1 and G3 (transconductor_in) are this sheet netlisted by the Makefile
-with the R_s segments 0.52 um wide. Their 3% more G offsets the node's residual conductance, so the
+with the R_s segments 0.93 um wide. Their 3% more G offsets the node's residual conductance, so the
 passband gain stays near 0 dB} -1300 -730 0 0 0.2 0.2 {}
-T {MF1, MF2 fixed loads, 15 vbp unit fingers each
-(3 references). L 4 um halves their conductance,
-which sets the node's residue} -1260 -700 0 0 0.2 0.2 {}
-T {MC1, MC2 controlled loads, each half a cmfb diode} -1260 -500 0 0 0.2 0.2 {}
-T {MK1, MK2 cascodes lift the node resistance,
-so no cross-coupled pair is needed and the
-residue keeps one sign} -1260 -450 0 0 0.2 0.2 {}
-T {M1, M2 input pair, gm about 1 mS.
-15 um2 for offset, L 0.5 um for low parasitic C} -1260 -340 0 0 0.2 0.2 {}
-T {MT1, MT2 split tails, 20 unit fingers each} -1260 -10 0 0 0.2 0.2 {}
-T {MQ one vbp unit, 2.8 uA
+T {MF1, MF2 fixed loads, 15 vbp unit fingers each.
+The 9 um x 4 um unit runs at gm/Id about 8.7,
+three quarters of a weak-inversion load, for noise} -1260 -700 0 0 0.2 0.2 {}
+T {MC1, MC2 controlled loads, 0.375 of the cmfb diode,
+the share that tails less fixed loads and MQ leave} -1260 -500 0 0 0.2 0.2 {}
+T {MK1, MK2 cascodes lift the node resistance.
+L 1 um and a low density keep Vdsat under 155 mV,
+so they hold Vdsat + 50 mV at the ff crossings} -1260 -450 0 0 0.2 0.2 {}
+T {M1, M2 input pair, gm about 1.5 mS.
+L 0.2 um raises Vth and so Vgs, which gives
+the cascode its headroom above the pair} -1260 -340 0 0 0.2 0.2 {}
+T {MT1, MT2 split tails, 20 vbn unit fingers each.
+The 4 um x 4 um unit runs at gm/Id about 11, for noise} -1260 -10 0 0 0.2 0.2 {}
+T {MQ one vbp unit, 3.9 uA
 for the cascode bias} 140 -600 0 0 0.2 0.2 {}
 T {MD replica of the cascode
 at its current density} 140 -370 0 0 0.2 0.2 {}
-T {RQ lifts MD's source 0.18 V above sm, which
+T {RQ lifts MD's source 0.16 V above sm, which
 sets M1's Vds, PTAT like its Vdsat. vcas follows
 the input common mode and process} 140 -280 0 0 0.2 0.2 {}
-T {RS1 to RS20 make R_s, 7.9 kOhm in 20 short segments. Their contacts give R_s
-a slope of -2.4% from -20 to 85 C, which offsets the rising node conductance.
+T {RS1 to RS20 make R_s, 4.4 kOhm in 20 short segments. Their contacts give R_s
+a negative temperature slope, which offsets the rising node conductance.
 sm is the midpoint of R_s. The chain is typed out by rs_chain.py} -400 -50 0 0 0.2 0.2 {}
 T {v(outp) - v(outn) rises with v(inp) - v(inn).
 Tails, fixed loads and MQ take their current density from the bias cell, the controlled loads from the cmfb diode.} -1260 170 0 0 0.2 0.2 {}
@@ -41,10 +44,10 @@ C {iopin.sym} -1300 -640 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -1300 130 0 1 {name=p9 lab=vss}
 N -1300 -640 1300 -640 {lab=vdd}
 N -1300 130 1300 130 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 -560 0 0 {name=MF1 l=4u w=144u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -560 0 0 {name=MC1 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -560 0 1 {name=MC2 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -560 0 1 {name=MF2 l=4u w=144u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 -560 0 0 {name=MF1 l=4u w=135u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -560 0 0 {name=MC1 l=2u w=28.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -560 0 1 {name=MC2 l=2u w=28.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -560 0 1 {name=MF2 l=4u w=135u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -840 -590 -840 -640 {lab=vdd}
 N -540 -590 -540 -640 {lab=vdd}
 N 540 -590 540 -640 {lab=vdd}
@@ -78,8 +81,8 @@ N 840 -500 840 -470 {lab=outp}
 N 840 -470 840 -430 {lab=outp}
 N 840 -470 900 -470 {lab=outp}
 C {lab_pin.sym} 900 -470 0 1 {name=l5 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=0.5u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=0.5u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=1u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=1u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -840 -400 -850 -400 {lab=vss}
 N -850 -400 -850 -350 {lab=vss}
 C {lab_pin.sym} -850 -350 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -94,8 +97,8 @@ N -840 -370 -840 -310 {lab=dn}
 C {lab_wire.sym} -840 -320 0 0 {name=l10 sig_type=std_logic lab=dn}
 N 840 -370 840 -310 {lab=dp}
 C {lab_wire.sym} 840 -320 0 1 {name=l11 sig_type=std_logic lab=dp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 -280 0 0 {name=M1 l=0.5u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -280 0 1 {name=M2 l=0.5u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -280 0 0 {name=M1 l=0.2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -280 0 1 {name=M2 l=0.2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1300 -280 -880 -280 {lab=inp}
 N 880 -280 900 -280 {lab=inn}
 C {lab_pin.sym} 900 -280 0 1 {name=l12 sig_type=std_logic lab=inn}
@@ -113,8 +116,8 @@ N 840 -250 840 -100 {lab=sn}
 N 840 -100 840 10 {lab=sn}
 N 790 -100 840 -100 {lab=sn}
 C {lab_wire.sym} 840 -50 0 1 {name=l16 sig_type=std_logic lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 40 0 0 {name=MT1 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 1 {name=MT2 l=2u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 40 0 0 {name=MT1 l=4u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 1 {name=MT2 l=4u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1300 40 -880 40 {lab=vbn}
 N 880 40 900 40 {lab=vbn}
 C {lab_pin.sym} 900 40 0 1 {name=l17 sig_type=std_logic lab=vbn}
@@ -124,7 +127,7 @@ N -840 40 -830 40 {lab=vss}
 N -830 40 -830 130 {lab=vss}
 N 840 40 830 40 {lab=vss}
 N 830 40 830 130 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=MQ l=4u w=9.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -560 0 0 {name=MQ l=4u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 0 -590 0 -640 {lab=vdd}
 N 0 -560 10 -560 {lab=vdd}
 N 10 -560 10 -640 {lab=vdd}
@@ -133,36 +136,36 @@ C {lab_pin.sym} -60 -560 0 0 {name=l18 sig_type=std_logic lab=vbp}
 N 0 -530 0 -400 {lab=vcas}
 N 0 -400 0 -380 {lab=vcas}
 N 0 -380 0 -360 {lab=vcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=1u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -40 -330 -40 -380 {lab=vcas}
 N -40 -380 0 -380 {lab=vcas}
 N 0 -330 40 -330 {lab=vss}
 C {lab_pin.sym} 40 -330 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 0 -300 0 -280 {lab=dq}
 C {lab_wire.sym} 0 -290 0 0 {name=l20 sig_type=std_logic lab=dq}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.5u l=100u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=93u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N 0 -220 0 -100 {lab=sm}
 C {lab_wire.sym} 0 -200 0 0 {name=l21 sig_type=std_logic lab=sm}
-C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -680 -100 3 0 {name=RS2 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -600 -100 3 0 {name=RS3 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -520 -100 3 0 {name=RS4 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -440 -100 3 0 {name=RS5 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -360 -100 3 0 {name=RS6 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -280 -100 3 0 {name=RS7 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -200 -100 3 0 {name=RS8 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -120 -100 3 0 {name=RS9 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -40 -100 3 0 {name=RS10 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 40 -100 3 0 {name=RS11 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 120 -100 3 0 {name=RS12 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 200 -100 3 0 {name=RS13 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 280 -100 3 0 {name=RS14 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=RS15 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 440 -100 3 0 {name=RS16 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 520 -100 3 0 {name=RS17 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 600 -100 3 0 {name=RS18 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 680 -100 3 0 {name=RS19 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 760 -100 3 0 {name=RS20 w=0.5u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -680 -100 3 0 {name=RS2 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -600 -100 3 0 {name=RS3 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -520 -100 3 0 {name=RS4 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -440 -100 3 0 {name=RS5 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -360 -100 3 0 {name=RS6 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -280 -100 3 0 {name=RS7 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -200 -100 3 0 {name=RS8 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -120 -100 3 0 {name=RS9 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -40 -100 3 0 {name=RS10 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 40 -100 3 0 {name=RS11 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 120 -100 3 0 {name=RS12 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 200 -100 3 0 {name=RS13 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 280 -100 3 0 {name=RS14 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=RS15 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 440 -100 3 0 {name=RS16 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 520 -100 3 0 {name=RS17 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 600 -100 3 0 {name=RS18 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 680 -100 3 0 {name=RS19 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 760 -100 3 0 {name=RS20 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N -730 -100 -710 -100 {lab=r2}
 C {lab_wire.sym} -720 -100 3 0 {name=lr2 sig_type=std_logic lab=r2}
 N -650 -100 -630 -100 {lab=r3}
