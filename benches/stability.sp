@@ -21,6 +21,8 @@ ipr2 0 cmc2_in dc 0 ac 0
 
 .control
 set filter = xdut
+set cmc1 = cmc1_out
+set cmc2 = cmc2_out
 .endc
 .include benches/headroom.spice
 

@@ -8,14 +8,14 @@ T {Common-mode feedback amplifier} -660 -470 0 0 0.5 0.5 {}
 T {MPD dummy diode, holds both halves
 of each pair at equal Vds. L 2 um
 matches the controlled loads} -660 -330 0 0 0.2 0.2 {}
-T {MPC cmc diode. A controlled load is 0.375 of it,
-so at balance each carries the 3.75 units that
+T {MPC cmc diode. A controlled load is 0.38 of it,
+so at balance each carries the 3.8 units that
 a tail leaves after its fixed load and MQ} 130 -330 0 0 0.2 0.2 {}
 T {MA1, MA2, MB1, MB2 in 6 um fingers, L 0.5 um,
 near the input pair's gm/Id} -660 -60 0 0 0.2 0.2 {}
 T {MTA, MTB ten vbn unit fingers each} -660 95 0 0 0.2 0.2 {}
 T {Differential-difference amplifier. cmc rises with the output common mode.
-At balance each pair splits evenly, and cmc sets each controlled load to 0.375 of the diode current.} -660 290 0 0 0.2 0.2 {}
+At balance each pair splits evenly, and cmc sets each controlled load to 0.38 of the diode current.} -660 290 0 0 0.2 0.2 {}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=outp}
 C {ipin.sym} -700 40 0 0 {name=p2 lab=outn}
 C {ipin.sym} -700 80 0 0 {name=p3 lab=vcm}

@@ -11,22 +11,24 @@ passband gain stays near 0 dB} -1300 -730 0 0 0.2 0.2 {}
 T {MF1, MF2 fixed loads, 15 vbp unit fingers each.
 The 9 um x 4 um unit runs at gm/Id about 8.7,
 three quarters of a weak-inversion load, for noise} -1260 -700 0 0 0.2 0.2 {}
-T {MC1, MC2 controlled loads, 0.375 of the cmfb diode,
+T {MC1, MC2 controlled loads, 0.38 of the cmfb diode,
 the share that tails less fixed loads and MQ leave} -1260 -500 0 0 0.2 0.2 {}
 T {MK1, MK2 cascodes lift the node resistance.
-L 1 um and a low density keep Vdsat under 155 mV,
-so they hold Vdsat + 50 mV at the ff crossings} -1260 -450 0 0 0.2 0.2 {}
+A low density keeps Vdsat near 140 mV at ff, so they
+hold Vdsat + 50 mV at the ff crossings} -1260 -450 0 0 0.2 0.2 {}
 T {M1, M2 input pair, gm about 1.5 mS.
-L 0.2 um raises Vth and so Vgs, which gives
-the cascode its headroom above the pair} -1260 -340 0 0 0.2 0.2 {}
+L 0.2 um raises Vth and so Vgs, which gives the cascode
+its headroom above the pair. 8 um2 for offset} -1260 -340 0 0 0.2 0.2 {}
 T {MT1, MT2 split tails, 20 vbn unit fingers each.
 The 4 um x 4 um unit runs at gm/Id about 11, for noise} -1260 -10 0 0 0.2 0.2 {}
-T {MQ one vbp unit, 3.9 uA
+T {MQ one vbp unit, 4.2 uA
 for the cascode bias} 140 -600 0 0 0.2 0.2 {}
-T {MD replica of the cascode
-at its current density} 140 -370 0 0 0.2 0.2 {}
-T {RQ lifts MD's source 0.16 V above sm, which
-sets M1's Vds, PTAT like its Vdsat. vcas follows
+T {MD at the cascode's density, but L 0.5 um against
+MK's 1 um: the Vth step adds about 50 mV to M1's Vds,
+more when cold, where HD3 needs it, less when hot,
+where MK needs it} 140 -370 0 0 0.2 0.2 {}
+T {RQ lifts MD's source about 70 mV above sm. With MD's
+step it sets M1's Vds near its Vdsat. vcas follows
 the input common mode and process} 140 -280 0 0 0.2 0.2 {}
 T {RS1 to RS20 make R_s, 4.4 kOhm in 20 short segments. Their contacts give R_s
 a negative temperature slope, which offsets the rising node conductance.
@@ -45,8 +47,8 @@ C {iopin.sym} -1300 130 0 1 {name=p9 lab=vss}
 N -1300 -640 1300 -640 {lab=vdd}
 N -1300 130 1300 130 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -560 0 0 {name=MF1 l=4u w=135u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -560 0 0 {name=MC1 l=2u w=28.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -560 0 1 {name=MC2 l=2u w=28.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -560 0 0 {name=MC1 l=2u w=29.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -560 0 1 {name=MC2 l=2u w=29.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -560 0 1 {name=MF2 l=4u w=135u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -840 -590 -840 -640 {lab=vdd}
 N -540 -590 -540 -640 {lab=vdd}
@@ -81,8 +83,8 @@ N 840 -500 840 -470 {lab=outp}
 N 840 -470 840 -430 {lab=outp}
 N 840 -470 900 -470 {lab=outp}
 C {lab_pin.sym} 900 -470 0 1 {name=l5 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=1u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=1u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=1u w=288u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=1u w=288u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -840 -400 -850 -400 {lab=vss}
 N -850 -400 -850 -350 {lab=vss}
 C {lab_pin.sym} -850 -350 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -97,8 +99,8 @@ N -840 -370 -840 -310 {lab=dn}
 C {lab_wire.sym} -840 -320 0 0 {name=l10 sig_type=std_logic lab=dn}
 N 840 -370 840 -310 {lab=dp}
 C {lab_wire.sym} 840 -320 0 1 {name=l11 sig_type=std_logic lab=dp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 -280 0 0 {name=M1 l=0.2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -280 0 1 {name=M2 l=0.2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 -280 0 0 {name=M1 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -280 0 1 {name=M2 l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -1300 -280 -880 -280 {lab=inp}
 N 880 -280 900 -280 {lab=inn}
 C {lab_pin.sym} 900 -280 0 1 {name=l12 sig_type=std_logic lab=inn}
@@ -136,14 +138,14 @@ C {lab_pin.sym} -60 -560 0 0 {name=l18 sig_type=std_logic lab=vbp}
 N 0 -530 0 -400 {lab=vcas}
 N 0 -400 0 -380 {lab=vcas}
 N 0 -380 0 -360 {lab=vcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=1u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=0.5u w=7.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -40 -330 -40 -380 {lab=vcas}
 N -40 -380 0 -380 {lab=vcas}
 N 0 -330 40 -330 {lab=vss}
 C {lab_pin.sym} 40 -330 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 0 -300 0 -280 {lab=dq}
 C {lab_wire.sym} 0 -290 0 0 {name=l20 sig_type=std_logic lab=dq}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=93u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=54u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N 0 -220 0 -100 {lab=sm}
 C {lab_wire.sym} 0 -200 0 0 {name=l21 sig_type=std_logic lab=sm}
 C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
