@@ -26,6 +26,20 @@ for corner in $corners; do
     done
 done
 
+# Read the input cascodes' Vdsat on the schematic at each crossing
+for corner in $corners; do
+    echo "== cascode at $corner (schematic)"
+    log="$out/cascode_${corner}.log"
+    signoff sim benches/crossings.toml cascode --corner "$corner" --samples 0 --schematic \
+        --out "$out/cascode_${corner}" > "$log" 2>&1
+    status=$?
+    grep -E "^cascode " "$log"
+    if ! grep -qE "^cascode $corner" "$log"; then
+        echo "   no figures (exit $status), see $log"
+        failed="$failed cascode@${corner}"
+    fi
+done
+
 if [ -n "$failed" ]; then
     echo "runs that printed no figures:$failed"
     exit 1

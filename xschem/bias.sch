@@ -24,8 +24,8 @@ MNC's density} 480 -265 0 0 0.2 0.2 {}
 T {MDB2 two vbn unit fingers at one unit's
 current, so MN2's drain sits about 50 mV
 under vbn and MNC keeps its Vdsat at ss, cold} 480 -145 0 0 0.2 0.2 {}
-T {MS1 start-up pull-up,
-well under 1 uA} 880 -400 0 0 0.2 0.2 {}
+T {MS1 start-up pull-up, 0.8 to 1.4 uA, so
+vbn's 3,300 um2 of gate starts within 5 us} 880 -400 0 0 0.2 0.2 {}
 T {MS2 pulls st low once vbn is up,
 so MS3 and MS4 turn off} 480 10 0 0 0.2 0.2 {}
 T {MS3 kicks vbp current
@@ -108,7 +108,7 @@ N 440 -180 400 -180 {lab=ddb}
 N 400 -100 400 120 {lab=vss}
 N 400 -130 390 -130 {lab=vss}
 N 390 -130 390 120 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 1 {name=MS1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 1 {name=MS1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 760 -390 760 -440 {lab=vdd}
 N 760 -360 750 -360 {lab=vdd}
 N 750 -360 750 -440 {lab=vdd}
