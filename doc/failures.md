@@ -122,3 +122,15 @@ With both banks drawn, the planted fault uncrossed_damping (GQ wired non-inverti
 ## Model HD3 just over 2 dB from the filter's
 
 With both banks drawn, the model at slow reads -56.10 dBc at 200 mVpp and 1 MHz against the linearity row's -54.05 dBc, 2.05 dB apart, where the run before read -55.90 against -53.99 dBc (Model records, `make records` on commit b44a1c1). Both moved by 0.1 to 0.2 dB with the node capacitances, and the records state the difference as they must beyond 2 dB. The model's curves were not changed.
+
+## Noise redesign, first sizing out of headroom
+
+The first sizing for the noise row scaled the currents by about 1.6 and gave the tails 4 um x 4 um units at gm/Id 11.1 (18.0 before) and the fixed loads 7.3 um x 4 um units at gm/Id 8.3 (11.1 before), with the input pair at its old density (48 um x 0.3 um). The schematic read 141 uVrms at tt and 149 at fast, but the input cascode sat 62 mV under its Vdsat at fast, MQ 93 mV under its Vdsat at ff, 85 C and 1.08 V, and the reference cascode MNC 59 mV under at ss with bcs passives (operating points of the schematic filter, signoff sim --schematic). The tails' overdrive lifted vbn by 90 mV and the loads' lifted Vsg by 70 mV, which MNC pays for between vbp and MN2's drain. Above the tail, the pair and the cascode share Vgs of the pair less the 15 mV by which the output common mode sits under the input's at ff, and at ff that was 60 mV short of both Vdsat and the cascode's 50 mV.
+
+## Noise redesign, short-channel pair and offset
+
+An input pair at L 0.2 um sits on the kit's threshold roll-up and takes 80 to 100 mV more Vgs than at 0.5 um for the same current and gm/Id, which is headroom for the cascode. At 24 um x 0.2 um (4.8 um2), with a wide cascode, K = 2 in the reference (30 mV less across RB) and MN2's drain set about 50 mV under vbn, every device had its Vdsat, and with G and C 12% above the currents' scale the noise was 135 uVrms at tt and 143 at fast. The offset sigma was then 3.81 mV at tt (50 samples, schematic) against the 3.5 mV budget, and the mismatch tool put 87% of it on the input pairs of integrator 1. The output common mode also sat 23 mV high at tt, because the tails run at a lower Vds than MN1 and carry 3 to 6% less than their ratio, so the controlled loads' share was cut from 0.5 to 0.38 of the cmfb diode.
+
+## Noise redesign, wider pair and HD3 at slow
+
+A 40 um pair (8 um2) brings the offset sigma to about 3.1 mV, but its Vgs is 35 mV lower. Taking that from the pair's Vds kept the cascode's margin at the ff crossings, but left the pair 20 mV under its Vdsat at every corner, and HD3 at slow fell to -44.9 dBc against the -50 dBc budget (hd3 bench, schematic). RQ's drop tracks the pair's Vdsat, so the pair's margin is the same at every corner, while the stack is short only at ff and HD3 suffers only at slow. The cascode's replica MD was moved to L 0.5 um against the cascode's 1 um. The threshold step between them adds about 50 mV to the pair's Vds, 8 mV more at ss and -20 C than at ff and 85 C, so RQ was cut to 54 um. The pair then sits 2 mV under its Vdsat at slow and about 20 mV under at ff, HD3 at slow reads -51.2 dBc, and the cascode keeps 63 to 67 mV over its Vdsat at the ff crossings (schematic).
