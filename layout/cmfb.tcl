@@ -6,19 +6,19 @@ namespace eval layout::cmfb {
     namespace import ::layout::rows::*
 
     # Device sizes, one finger each
-    variable pair_w 3.75      ;# each pair ABBA in one 4-finger diffusion
+    variable pair_w 6.0       ;# each pair ABBA in one 4-finger diffusion
     variable pair_l 0.5
-    variable tail_w 5.0       ;# unit finger shared by every NMOS on vbn
-    variable tail_l 2.0
+    variable tail_w 4.0       ;# unit finger shared by every NMOS on vbn
+    variable tail_l 4.0
     variable tail_fingers 10
-    variable diode_w 12.0
+    variable diode_w 19.2     ;# a controlled load is 0.375 of the diode
     variable diode_l 2.0      ;# same L as the controlled loads
     variable diode_fingers 4
 
     # Floorplan
+    # The tail row sets the width, and the rows stack from the vss rail up.
     variable gap 0.6          ;# diffusion break between generator instances
-    variable edge 29.5        ;# half width of the cell
-    variable top 31.9
+    variable column_clear 0.67 ;# from the tail row's end to the first channel column
 }
 
 proc layout::draw_cmfb {} {
@@ -27,34 +27,45 @@ proc layout::draw_cmfb {} {
 
 proc layout::cmfb::draw {} {
     foreach name {pair_w pair_l tail_w tail_l tail_fingers diode_w diode_l
-            diode_fingers gap edge top} {
+            diode_fingers gap column_clear} {
         variable $name
     }
+
+    # Stack the rows and size the cell around the tail row
+    set tap_middle [expr {3.0 + $tail_w + 1.35}]
+    set y_pair [expr {$tap_middle + 1.275 + $pair_w / 2.0}]
+    set y_gate_high [expr {$y_pair + $pair_w / 2.0 + 0.22}]
+    set y_gate_low [expr {$y_pair - $pair_w / 2.0 - 0.22}]
+    set y_well [expr {$y_gate_high + 1.4}]
+    set y_bottom [expr {$y_gate_high + 2.3}]
+    set top [expr {$y_bottom + $diode_w + 3.0}]
+    set fingers [expr {2 * $tail_fingers}]
+    set tail_half [half $fingers $tail_l]
+    set x_dummy [expr {$tail_half + $gap + [half 1 $tail_l]}]
+    set row_end [expr {$x_dummy + [half 1 $tail_l]}]
+    set edge [expr {$row_end + $column_clear + 1.6}]
 
     puts "cmfb: drawing"
     start_cell cmfb $edge $top
 
     # Draw the middle taps and the n-well
-    set tap_middle 9.35
     tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_middle
-    rect nwell -$edge 16.0 $edge $top
+    rect nwell -$edge $y_well $edge $top
 
     # Set one channel column for each net that leaves a row
-    set x_ta -27.9
-    set x_da -28.9
-    set x_tb 27.9
-    set x_cmc 28.9
+    set x_ta [expr {-$row_end - $column_clear}]
+    set x_da [expr {$x_ta - 1.0}]
+    set x_tb [expr {-$x_ta}]
+    set x_cmc [expr {-$x_da}]
 
     # Place the tail row
     # MTA and MTB share one diffusion in AABB order that ends in ta, so both
     # centroids sit on the centre line.
     puts "cmfb: tails"
-    set fingers [expr {2 * $tail_fingers}]
     set y_tail [expr {3.0 + $tail_w / 2.0}]
     set y_vbn [expr {3.0 + $tail_w + 0.22}]
     set y_ta [expr {$y_tail - 0.6}]
     set y_tb [expr {$y_tail + 0.6}]
-    set tail_half [half $fingers $tail_l]
     mos mt sg13_lv_nmos 0.0 $y_tail $tail_w $tail_l $fingers top "" \
         conn_gates 1 viasrc 0 viadrn [coverage $tail_w] viagate 100
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -70,7 +81,6 @@ proc layout::cmfb::draw {} {
             via2 [expr {$xs + ($tail_l + 0.38) / 2.0}] $y_vbn
         }
     }
-    set x_dummy [expr {$tail_half + $gap + [half 1 $tail_l]}]
     foreach side {-1 1} suffix {l r} {
         set x [expr {$side * $x_dummy}]
         mos dt_$suffix sg13_lv_nmos $x $y_tail $tail_w $tail_l 1 top "" \
@@ -89,9 +99,6 @@ proc layout::cmfb::draw {} {
     # the sensed output and the inner two on vcm. MA (outp) sits left of MB
     # (outn), so the two sides mirror each other.
     puts "cmfb: pairs"
-    set y_pair 12.5
-    set y_gate_high [expr {$y_pair + $pair_w / 2.0 + 0.22}]
-    set y_gate_low [expr {$y_pair - $pair_w / 2.0 - 0.22}]
     set pair_tracks {da -1.05 ta -0.35 tb 0.35 cmc 1.05}
     set pair_pitch [expr {$pair_l + 0.38}]
     set x_pair [expr {[half 4 $pair_l] + $gap / 2.0}]
@@ -136,7 +143,6 @@ proc layout::cmfb::draw {} {
     # Place the diode loads side by side
     # Each drain stripe is joined to the gate bar on Metal1 below the diffusion.
     puts "cmfb: diode loads"
-    set y_bottom 16.9
     set y_diode [expr {$y_bottom + $diode_w / 2.0}]
     set y_bar [expr {$y_bottom - 0.22}]
     set diode_half [half $diode_fingers $diode_l]
@@ -161,6 +167,13 @@ proc layout::cmfb::draw {} {
         mos dd_$name sg13_lv_pmos $x $y_diode $diode_w $diode_l 1 bottom "" \
             viasrc 0 viadrn 0 viagate 0
         blanket $x $y_diode $diode_l $diode_w "" [expr {$top - 2.0}]
+
+        # Tie the n-well beside the dummy up to the upper tap strip
+        # The upper strip alone is more than 20 um from the diodes' lower ends (LU.a).
+        set x [expr {$side * ($x_diode + $diode_half + $gap + 2.0 * [half 1 $diode_l] + 1.0)}]
+        rect nsd [expr {$x - 0.22}] [expr {$y_bottom - 0.07}] [expr {$x + 0.22}] [expr {$top - 1.0}]
+        rect nsc [expr {$x - 0.15}] $y_bottom [expr {$x + 0.15}] [expr {$top - 1.0}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y_bottom - 0.05}] [expr {$x + 0.2}] [expr {$top - 2.0}]
     }
     set x_bar [expr {$x_diode - $diode_half + 0.15}]
     track $y_bar [expr {$x_da - 0.2}] [expr {-$x_bar}]

@@ -6,31 +6,33 @@ namespace eval layout::transconductor {
     namespace import ::layout::rows::*
 
     # Device sizes, one finger each
-    variable pair_w 3.75      ;# 8 fingers a side, cross-quad of 2-finger segments
-    variable pair_l 0.5
-    variable cascode_w 7.5    ;# 4 fingers a side, two 2-finger segments each
-    variable cascode_l 0.5
-    variable tail_w 5.0       ;# unit finger shared by every NMOS on vbn
-    variable tail_l 2.0
+    variable pair_w 3.0       ;# 8 fingers a side, cross-quad of 2-finger segments
+    variable pair_l 0.2       ;# raises Vgs, which gives the cascode its headroom
+    variable cascode_w 12.0   ;# low density keeps Vdsat under 155 mV
+    variable cascode_l 1.0
+    variable cascode_fingers 12 ;# a side, two segments of six
+    variable tail_w 4.0       ;# unit finger shared by every NMOS on vbn
+    variable tail_l 4.0
     variable tail_fingers 20  ;# per tail, split over two halves of the row
-    variable load_w 9.6       ;# unit finger shared by every PMOS on vbp
+    variable load_w 9.0       ;# unit finger shared by every PMOS on vbp
     variable load_l 4.0
     variable load_fingers 15
-    variable control_w 12.0
+    variable control_w 14.4   ;# two fingers make 0.375 of the cmfb diode
     variable control_l 2.0
-    variable diode_w 1.5      ;# cascode replica at its current density
-    variable diode_l 0.5
-    variable rs_w 0.5         ;# R_s sets G, so its length moves the corner
+    variable diode_w 7.3      ;# cascode replica at its current density
+    variable diode_l 1.0
+    variable rs_w 0.9         ;# R_s sets G, so its length moves the corner
     variable rs_l 0.5
     variable rs_segments 20   ;# short segments for their contact slope
     variable rs_pitch 2.1     ;# keeps the EXTBlock of neighbours 0.31 um apart
-    variable rq_w 0.5
-    variable rq_l 100.0
+    variable rq_w 0.8
+    variable rq_l 93.0        ;# lifts MD's source 0.16 V above sm
 
     # Floorplan
+    # The rows stack from the vss rail up, and the tail row or the load row
+    # with MQ sets the width.
     variable gap 0.6          ;# diffusion break between generator instances
-    variable edge 85.0        ;# half width of the cell
-    variable top 49.25
+    variable column_clear 1.68 ;# from the tail row's end to the sp and sn columns
 }
 
 # Widen a resistor head's Metal2 pad to the minimum area
@@ -43,36 +45,58 @@ proc layout::draw_transconductor {{cell transconductor} {segment_width ""}} {
 }
 
 proc layout::transconductor::draw {cell segment_width} {
-    foreach name {pair_w pair_l cascode_w cascode_l tail_w tail_l tail_fingers
-            load_w load_l load_fingers control_w control_l diode_w diode_l
-            rs_w rs_l rs_segments rs_pitch rq_w rq_l gap edge top} {
+    foreach name {pair_w pair_l cascode_w cascode_l cascode_fingers tail_w tail_l
+            tail_fingers load_w load_l load_fingers control_w control_l diode_w diode_l
+            rs_w rs_l rs_segments rs_pitch rq_w rq_l gap column_clear} {
         variable $name
     }
+
+    # Take the floorplan from the sheet's R_s width, so that both variants match
+    set segment_w $rs_w
     if {$segment_width ne ""} {
-        set rs_w $segment_width
+        set segment_w $segment_width
     }
+
+    # Stack the rows from the vss rail up
+    set tap_middle [expr {3.0 + $tail_w + 1.35}]
+    set y_rs [expr {$tap_middle + 1.45}]
+    set y_rq [expr {$y_rs + 1.0 + ($rs_w + $rq_w) / 2.0}]
+    set y_low [expr {$y_rq + 1.325 + $pair_w / 2.0}]
+    set y_high [expr {$y_low + $pair_w + 1.04}]
+    set y_cas [expr {$y_high + $pair_w / 2.0 + 1.585 + $cascode_w / 2.0}]
+    set tap_upper [expr {$y_cas + $cascode_w / 2.0 + 1.25}]
+    set y_well [expr {$tap_upper + 0.85}]
+    set y_top_diffusion [expr {$y_well + 0.9 + max($control_w, $load_w)}]
+    set top [expr {$y_top_diffusion + 3.0}]
+
+    # Size the cell around the tail row, the cascode diode and the load row
+    set tail_unit [half 1 $tail_l]
+    set load_unit [half 1 $load_l]
+    set segment_fingers [expr {$cascode_fingers / 2}]
+    set tail_end [expr {3.0 * $tail_unit + 2.0 * [half $tail_fingers $tail_l] + 2.0 * $gap}]
+    set load_end [expr {[half 4 $control_l] + 2.0 * [half $load_fingers $load_l] + 4.0 * $load_unit + 3.0 * $gap}]
+    set cascode_end [expr {4.0 * [half $segment_fingers $cascode_l] + 2.0 * [half 1 $cascode_l] + 2.5 * $gap}]
+    set x_sn [expr {$tail_end + $column_clear}]
+    set x_vcas [expr {max($x_sn + 3.2 + [half 1 $diode_l], $load_end + 0.53)}]
+    set edge [expr {$x_vcas + 2.4}]
 
     puts "transconductor: drawing $cell"
     start_cell $cell $edge $top
 
     # Draw the middle taps and the n-well
-    set tap_middle 9.35
-    set tap_upper 32.5
     tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_middle
     tap p [expr {0.5 - $edge}] [expr {$edge - 0.5}] $tap_upper
-    set x_tie 8.25
-    set y_well [expr {$tap_upper + 0.85}]
     rect nwell -$edge $y_well $edge $top
 
     # Set one channel column for each net that leaves a row
-    set x_sp -54.8
-    set x_inn 53.8
-    set x_sn 54.8
-    set x_dn -9.0
-    set x_dp 9.0
+    # The dn and dp columns and the dummies' tie clear the cascode row.
+    set x_tie [expr {$cascode_end + 1.45}]
+    set x_sp [expr {-$x_sn}]
+    set x_inn [expr {$x_sn - 1.0}]
+    set x_dn [expr {-$x_tie - 0.75}]
+    set x_dp [expr {$x_tie + 0.75}]
     set x_outn [expr {0.6 - $edge}]
     set x_outp [expr {$edge - 0.6}]
-    set x_vcas [expr {$edge - 2.4}]
 
     # Place the tail row
     # Each half holds ten fingers of each tail in AABB order, and the right
@@ -83,9 +107,8 @@ proc layout::transconductor::draw {cell segment_width} {
     set y_vbn [expr {3.0 + $tail_w + 0.22}]
     set tail_cover [coverage $tail_w]
     set tail_half [half $tail_fingers $tail_l]
-    set unit_half [half 1 $tail_l]
-    set x_tail [expr {$unit_half + $gap + $tail_half}]
-    set x_dummy [expr {$x_tail + $tail_half + $gap + $unit_half}]
+    set x_tail [expr {$tail_unit + $gap + $tail_half}]
+    set x_dummy [expr {$x_tail + $tail_half + $gap + $tail_unit}]
     set y_sp [expr {$y_tail - 0.6}]
     set y_sn [expr {$y_tail + 0.6}]
     foreach side {-1 1} suffix {l r} {
@@ -126,11 +149,10 @@ proc layout::transconductor::draw {cell segment_width} {
     # temperature slope of R_s. Links on Metal1 and Metal2 join the heads in
     # series, and the Metal2 also brings each head pad up to the minimum area.
     puts "transconductor: degeneration"
-    set y_rs 10.8
     set x_head [expr {$rs_l / 2.0 + 0.24}]
     for {set i 0} {$i < $rs_segments} {incr i} {
         set x [expr {($i - ($rs_segments - 1) / 2.0) * $rs_pitch}]
-        place rs_[expr {$i + 1}] rppd $x $y_rs 90 w $rs_w l $rs_l bar 0 guard 0
+        place rs_[expr {$i + 1}] rppd $x $y_rs 90 w $segment_w l $rs_l bar 0 guard 0
         if {$i > 0} {
             rect metal1 [expr {$x - $rs_pitch + $x_head}] [expr {$y_rs - 0.23}] \
                 [expr {$x - $x_head}] [expr {$y_rs + 0.23}]
@@ -150,7 +172,6 @@ proc layout::transconductor::draw {cell segment_width} {
     via2 0.0 $y_rs
 
     # Place RQ in its own row, from sm on the left to dq on the right
-    set y_rq 12.3
     place rq rppd 0.0 $y_rq 90 w $rq_w l $rq_l bar 0 guard 0
     set x_rq_end [expr {$rq_l / 2.0 + 0.24}]
     foreach x [list -$x_rq_end $x_rq_end] {
@@ -161,15 +182,17 @@ proc layout::transconductor::draw {cell segment_width} {
     track $y_rq [expr {-0.15 - $x_rq_end}] 0.15
 
     # Place the cascode diode beside RQ's far end
-    # Its right stripe is tied to the gate on Metal1 and leaves on Metal2
-    # for the vcas column, the left stripe takes dq.
+    # It sits just above the middle tap strip and spans RQ's row, where its
+    # left stripe takes dq and its right stripe leaves on Metal2 for the vcas
+    # column. The right stripe is tied to the gate on Metal1.
     set x_md [expr {$x_vcas - 2.0}]
-    mos md sg13_lv_nmos $x_md $y_rq $diode_w $diode_l 1 top "" \
+    set y_md [expr {$tap_middle + 1.35 + $diode_w / 2.0}]
+    mos md sg13_lv_nmos $x_md $y_md $diode_w $diode_l 1 top "" \
         viasrc 90 viadrn 90 viagate 0
-    set y_md_gate [expr {$y_rq + $diode_w / 2.0 + 0.22}]
-    rect metal1 $x_md [expr {$y_rq + $diode_w / 2.0 - 0.2}] [expr {$x_md + 0.57}] [expr {$y_md_gate + 0.08}]
+    set y_md_gate [expr {$y_md + $diode_w / 2.0 + 0.22}]
     set x_md_source [stripe $x_md 1 $diode_l 0]
     set x_md_drain [stripe $x_md 1 $diode_l 1]
+    rect metal1 $x_md [expr {$y_md + $diode_w / 2.0 - 0.2}] [expr {$x_md_drain + 0.13}] [expr {$y_md_gate + 0.08}]
     via2 $x_md_source $y_rq
     track $y_rq [expr {$x_rq_end - 0.15}] [expr {$x_md_source + 0.15}]
     rect metal2 [expr {$x_md_drain - 0.1}] [expr {$y_rq - 0.2}] [expr {$x_vcas + 0.2}] [expr {$y_rq + 0.2}]
@@ -179,8 +202,6 @@ proc layout::transconductor::draw {cell segment_width} {
     # A segments take their gate bar on the side that faces the middle track,
     # which serves both rows.
     puts "transconductor: input cross-quad"
-    set y_low 15.5
-    set y_high [expr {$y_low + $pair_w + 1.04}]
     set y_inp [expr {($y_low + $y_high) / 2.0}]
     set y_inn_low [expr {$y_low - $pair_w / 2.0 - 0.22}]
     set y_inn_high [expr {$y_high + $pair_w / 2.0 + 0.22}]
@@ -233,38 +254,39 @@ proc layout::transconductor::draw {cell segment_width} {
     # Place the cascodes
     # Segments run A B A B from the left with A = MK1 (outn) and B = MK2
     # (outp), so the row is its own mirror image with the nets swapped and
-    # both outputs see the same stripes. Each drain is the inner stripe, and
-    # a gate bar on either side keeps vcas as close to outn as to outp.
+    # both outputs see the same stripes. The drains are the odd stripes, so
+    # each segment ends in source stripes, and a gate bar on either side keeps
+    # vcas as close to outn as to outp.
     puts "transconductor: cascodes"
-    set y_cas 27.5
     set y_vcas [expr {$y_cas + $cascode_w / 2.0 + 0.22}]
     set y_vcas_low [expr {$y_cas - $cascode_w / 2.0 - 0.22}]
     set cascode_cover [coverage $cascode_w]
-    set cascode_half [half 2 $cascode_l]
+    set cascode_half [half $segment_fingers $cascode_l]
     set x_inner [expr {$gap / 2.0 + $cascode_half}]
     set x_outer [expr {$x_inner + 2.0 * $cascode_half + $gap}]
     set x_dummy [expr {$x_outer + $cascode_half + $gap + [half 1 $cascode_l]}]
     set cascode_tracks {outn -2.1 dn -0.7 dp 0.7 outp 2.1}
     set cascode_nets {a {outn dn} b {outp dp}}
     foreach segment {a b a b} x [list -$x_outer -$x_inner $x_inner $x_outer] suffix {1 2 3 4} {
-        mos mk_$suffix sg13_lv_nmos $x $y_cas $cascode_w $cascode_l 2 both "" \
+        mos mk_$suffix sg13_lv_nmos $x $y_cas $cascode_w $cascode_l $segment_fingers both "" \
             conn_gates 1 viasrc $cascode_cover viadrn $cascode_cover viagate 100
         lassign [dict get $cascode_nets $segment] drain source
-        for {set k 0} {$k <= 2} {incr k} {
-            set net [expr {$k == 1 ? $drain : $source}]
-            via2 [stripe $x 2 $cascode_l $k] [expr {$y_cas + [dict get $cascode_tracks $net]}]
+        for {set k 0} {$k <= $segment_fingers} {incr k} {
+            set net [expr {$k % 2 ? $drain : $source}]
+            via2 [stripe $x $segment_fingers $cascode_l $k] [expr {$y_cas + [dict get $cascode_tracks $net]}]
         }
-        for {set k 0} {$k < 2} {incr k} {
-            set xf [expr {[stripe $x 2 $cascode_l $k] + ($cascode_l + 0.38) / 2.0}]
+        for {set k 0} {$k < $segment_fingers} {incr k} {
+            set xf [expr {[stripe $x $segment_fingers $cascode_l $k] + ($cascode_l + 0.38) / 2.0}]
             via2 $xf $y_vcas
             via2 $xf $y_vcas_low
         }
     }
-    set x_last [expr {[stripe $x_outer 2 $cascode_l 2] + 0.15}]
-    track [expr {$y_cas - 2.1}] [expr {$x_outn - 0.2}] [expr {$x_inner + 0.15}]
+    set x_last [expr {[stripe $x_outer $segment_fingers $cascode_l $segment_fingers] + 0.15}]
+    set x_drain [expr {[stripe $x_inner $segment_fingers $cascode_l [expr {$segment_fingers - 1}]] + 0.15}]
+    track [expr {$y_cas - 2.1}] [expr {$x_outn - 0.2}] $x_drain
     track [expr {$y_cas - 0.7}] [expr {$x_dn - 0.2}] $x_last
     track [expr {$y_cas + 0.7}] -$x_last [expr {$x_dp + 0.2}]
-    track [expr {$y_cas + 2.1}] [expr {-0.15 - $x_inner}] [expr {$x_outp + 0.2}]
+    track [expr {$y_cas + 2.1}] [expr {-$x_drain}] [expr {$x_outp + 0.2}]
     track $y_vcas -$x_last $x_last
     track $y_vcas_low -$x_last $x_last
 
@@ -303,7 +325,6 @@ proc layout::transconductor::draw {cell segment_width} {
     # the nets swapped. MC sits between them with vdd on its outer stripes,
     # so MC1 and MC2 each drain into one inner stripe.
     puts "transconductor: loads"
-    set y_top_diffusion [expr {$y_well + 0.9 + $control_w}]
     set y_load [expr {$y_top_diffusion - $load_w / 2.0}]
     set y_control [expr {$y_top_diffusion - $control_w / 2.0}]
     set y_vbp [expr {$y_top_diffusion - $load_w - 0.22}]
@@ -314,9 +335,8 @@ proc layout::transconductor::draw {cell segment_width} {
     set control_cover [coverage $control_w]
     set control_half [half 4 $control_l]
     set load_half [half $load_fingers $load_l]
-    set unit_half [half 1 $load_l]
     set x_load [expr {$control_half + $gap + $load_half}]
-    set x_dummy [expr {$x_load + $load_half + $gap + $unit_half}]
+    set x_dummy [expr {$x_load + $load_half + $gap + $load_unit}]
     set load_pitch [expr {$load_l + 0.38}]
     foreach side {-1 1} suffix {l r} orient {"" h} {
         set x [expr {$side * $x_load}]
@@ -367,7 +387,7 @@ proc layout::transconductor::draw {cell segment_width} {
 
     # Place the cascode bias source beyond the right dummy
     # MQ is flipped so that its drain stripe faces the vcas column.
-    set x_mq [expr {$x_dummy + 2.0 * $unit_half + $gap}]
+    set x_mq [expr {$x_dummy + 2.0 * $load_unit + $gap}]
     mos mq sg13_lv_pmos $x_mq $y_load $load_w $load_l 1 bottom h \
         viasrc 0 viadrn $load_cover viagate 100
     set x_mq_drain [expr {$x_mq + $load_pitch / 2.0}]

@@ -2,29 +2,68 @@
 
 namespace eval layout {}
 namespace eval layout::trim_bank {
-    # Unit pitch and array origin (column and row 0 are the dummy ring)
-    variable pitch_x 6.94
-    variable pitch_y 7.44
-    variable array_x 37.5
-    variable array_y 7.0
+    # Capacitor sides, which the whole floorplan follows
+    # Keep both on the 0.01 um grid, so that every derived edge lands on the
+    # 5 nm grid.
+    variable unit_side 6.88      ;# unit of the binary bits, about 72 fF
+    variable fixed_side 31.8     ;# C_f, about 1.52 pF a side
 
-    # Fixed capacitors, one above the other, left of the array
-    variable fixed_side 23.75   ;# C_f 0.85 pF a side
-    variable fixed_x 18.005
-    variable fixed_half 12.475  ;# half the side and the bottom plate's 0.6 um margin
+    # Clearances around the capacitors
+    variable plate_margin 0.6    ;# bottom plate past the MIM, as the generator draws it
+    variable unit_gap_x 1.8      ;# between unit MIMs, leaves 0.6 um between bottom plates
+    variable unit_gap_y 2.3      ;# also holds the tab below each unit
+    variable left_margin 5.53    ;# from the left edge to the fixed bottom plates
+    variable ring_gap 3.85       ;# from the fixed bottom plates to the dummy ring
+    variable bottom_gap 1.33     ;# from the vss rail to the dummy ring
+    variable top_gap 1.37        ;# from the dummy ring to the vdd rail
+    variable collector_gap 0.67  ;# from the dummy ring to the first collector
 
-    # Collectors, switches, substrate spine, inverters, n-well tie
-    variable collector_x 103.8
-    variable switch_x 114.0
-    variable spine_x 116.5
-    variable nmos_x 118.5
-    variable pmos_x 122.1
-    variable tie_x 124.1
-    variable right_edge 125.6
+    # Columns right of the collectors, from the first collector
+    variable switch_offset 10.2
+    variable spine_offset 12.7
+    variable nmos_offset 14.7
+    variable pmos_offset 18.3
+    variable tie_offset 20.3
+    variable edge_offset 21.8
 
     # Rails
     variable rail_height 2.5
-    variable top_rail_y 78.5
+}
+
+# Derive the unit pitch, the array origin and every column from the capacitor sides
+# Column and row 0 of the array are the dummy ring.
+proc layout::trim_bank::floorplan {} {
+    foreach name {unit_side fixed_side plate_margin unit_gap_x unit_gap_y left_margin
+            ring_gap bottom_gap top_gap collector_gap switch_offset spine_offset
+            nmos_offset pmos_offset tie_offset edge_offset rail_height} {
+        variable $name
+    }
+    foreach name {unit_half plate_half pitch_x pitch_y array_x array_y fixed_x fixed_half
+            collector_x switch_x spine_x nmos_x pmos_x tie_x right_edge top_rail_y} {
+        variable $name
+    }
+
+    # Unit array
+    set unit_half [expr {$unit_side / 2.0}]
+    set plate_half [expr {$unit_half + $plate_margin}]
+    set pitch_x [expr {$unit_side + $unit_gap_x}]
+    set pitch_y [expr {$unit_side + $unit_gap_y}]
+
+    # Fixed capacitors left of the array, then the array
+    set fixed_half [expr {$fixed_side / 2.0 + $plate_margin}]
+    set fixed_x [expr {$left_margin + $fixed_half}]
+    set array_x [expr {$fixed_x + $fixed_half + $ring_gap + $plate_half}]
+    set array_y [expr {$rail_height + $bottom_gap + $plate_half}]
+
+    # Collectors, switches, substrate spine, inverters and n-well tie right of the array
+    set collector_x [expr {$array_x + 9 * $pitch_x + $plate_half + $collector_gap}]
+    set switch_x [expr {$collector_x + $switch_offset}]
+    set spine_x [expr {$collector_x + $spine_offset}]
+    set nmos_x [expr {$collector_x + $nmos_offset}]
+    set pmos_x [expr {$collector_x + $pmos_offset}]
+    set tie_x [expr {$collector_x + $tie_offset}]
+    set right_edge [expr {$collector_x + $edge_offset}]
+    set top_rail_y [expr {$array_y + 9 * $pitch_y + $plate_half + $top_gap}]
 }
 
 # Paint one rectangle, coordinates in um snapped to the 5 nm grid
@@ -169,13 +208,16 @@ proc layout::trim_bank::dummy_ring {layer half} {
 
 # Draw the unit array, its ring of dummies and the fixed capacitors
 proc layout::trim_bank::draw_capacitors {} {
+    variable unit_side
+    variable unit_half
+    variable plate_half
     variable fixed_side
     variable fixed_x
     variable fixed_half
 
     puts "trim_bank: placing 100 unit capacitors"
     box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim unit_template w 5.14 l 5.14 doports 0
+    magic::gencell sg13g2::cap_cmim unit_template w $unit_side l $unit_side doports 0
     set unit_cell [instance list celldef unit_template]
     select cell unit_template
     delete
@@ -195,10 +237,11 @@ proc layout::trim_bank::draw_capacitors {} {
             set net [net_index {*}$role]
             set track_y [track_y $net $row]
 
-            # Tab keeps Via4 0.81 um off the MIM edge
-            rect m5 [expr {$x - 0.3}] [expr {$y - 3.7}] [expr {$x + 0.3}] [expr {$y - 3.1}]
-            rect via4 [expr {$x - 0.1}] [expr {$y - 3.6}] [expr {$x + 0.1}] [expr {$y - 3.4}]
-            rect m4 [expr {$x - 0.15}] [expr {$y - 3.65}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
+            # Tab keeps Via4 0.83 um off the MIM edge
+            set tab_y [expr {$y - $unit_half}]
+            rect m5 [expr {$x - 0.3}] [expr {$tab_y - 1.13}] [expr {$x + 0.3}] [expr {$tab_y - 0.53}]
+            rect via4 [expr {$x - 0.1}] [expr {$tab_y - 1.03}] [expr {$x + 0.1}] [expr {$tab_y - 0.83}]
+            rect m4 [expr {$x - 0.15}] [expr {$tab_y - 1.08}] [expr {$x + 0.15}] [expr {$track_y + 0.15}]
             rect via3 [expr {$x - 0.1}] [expr {$track_y - 0.1}] [expr {$x + 0.1}] [expr {$track_y + 0.1}]
 
             # Remember the leftmost unit of each track
@@ -226,14 +269,14 @@ proc layout::trim_bank::draw_capacitors {} {
     }
 
     # Join the dummy bottom plates on Metal5 and the top plates on TopMetal1
-    dummy_ring m5 3.17
-    dummy_ring m6 2.37
+    dummy_ring m5 $plate_half
+    dummy_ring m6 [expr {$unit_half - 0.2}]
 
     # Tie both ring plates down to the vss rail through narrow tabs
     # Narrow tabs keep the ring's bottom row under the 10 um wide-metal width.
     foreach column {0 3 6 9} {
         set x [column_x $column]
-        rect m5 [expr {$x - 1.0}] 0.4 [expr {$x + 1.0}] [expr {[row_y 0] - 3.0}]
+        rect m5 [expr {$x - 1.0}] 0.4 [expr {$x + 1.0}] [expr {[row_y 0] - $unit_half - 0.43}]
         rect m6 [expr {$x - 1.0}] 1.5 [expr {$x + 1.0}] [row_y 0]
         rect via5 [expr {$x - 0.31}] 2.0 [expr {$x + 0.31}] 2.62
         foreach offset {-0.5 0.5} {
@@ -249,31 +292,41 @@ proc layout::trim_bank::draw_capacitors {} {
     set middle [expr {([row_y 0] + [row_y 9]) / 2.0}]
     set fixed_p_y [expr {$middle + 0.5 + $fixed_half}]
     set fixed_n_y [expr {$middle - 0.5 - $fixed_half}]
+    # Raise the generator's 30 um limit on a side to MIM.g of the layout rules,
+    # 5625 um2 a device, or it quietly draws a 30 um square.
     box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim fixed_template w $fixed_side l $fixed_side doports 0
+    magic::gencell sg13g2::cap_cmim fixed_template w $fixed_side l $fixed_side \
+        wmax 75.0 lmax 75.0 doports 0
     set fixed_cell [instance list celldef fixed_template]
     select cell fixed_template
     delete
     place $fixed_cell CFp $fixed_x $fixed_p_y
     place $fixed_cell CFn $fixed_x $fixed_n_y
 
-    # Bridge the fixed bottom plates to the ring
+    # Bridge the fixed bottom plates to the ring a third of a side off their centres
     set fixed_right [expr {$fixed_x + $fixed_half}]
-    set ring_left [expr {[column_x 0] - 3.17}]
-    foreach y [list [expr {$fixed_p_y + 8.0}] [expr {$fixed_n_y - 8.0}]] {
+    set ring_left [expr {[column_x 0] - $plate_half}]
+    set third [expr {$fixed_side / 3.0}]
+    foreach y [list [expr {$fixed_p_y + $third}] [expr {$fixed_n_y - $third}]] {
         rect m5 [expr {$fixed_right - 0.5}] [expr {$y - 1.0}] [expr {$ring_left + 0.5}] [expr {$y + 1.0}]
     }
 
     # Gather each side's top plates on TopMetal2 and drop onto its fixed plate
+    # The gathering row must cross the fixed MIM with room for the TopVia2
+    # cuts, which a much smaller C_f would no longer give.
+    set sixth [expr {$fixed_side / 6.0}]
     foreach {side row columns y_fixed} [list p 7 {1 4 5 8} $fixed_p_y n 2 {2 3 6 7} $fixed_n_y] {
         set y [row_y $row]
-        rect m7 [expr {$fixed_x - 10.0}] [expr {$y - 1.2}] [expr {[column_x 8] + 1.2}] [expr {$y + 1.2}]
+        if {abs($y - $y_fixed) > $fixed_side / 2.0 - 1.5} {
+            error "trim_bank: row $row misses the fixed $side plate, move the gathering row"
+        }
+        rect m7 [expr {$fixed_x - 2.0 * $sixth - 2.0}] [expr {$y - 1.2}] [expr {[column_x 8] + 1.2}] [expr {$y + 1.2}]
         foreach column $columns {
             set x [column_x $column]
             rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
         }
-        foreach offset {-8.0 -4.0 0.0 4.0 8.0} {
-            set x [expr {$fixed_x + $offset}]
+        foreach step {-2 -1 0 1 2} {
+            set x [expr {$fixed_x + $step * $sixth}]
             rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
         }
     }
@@ -495,6 +548,7 @@ proc layout::draw_trim_bank {} {
     delete
     puts "trim_bank: drawing in cell trim_bank"
 
+    trim_bank::floorplan
     lassign [trim_bank::draw_capacitors] fixed_p_y fixed_n_y
     trim_bank::draw_switches
     trim_bank::draw_inverters
