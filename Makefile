@@ -16,11 +16,11 @@ all: netlists layout demo
 netlists: $(NETLISTS) build/netlist/transconductor_in.spice build/netlist/integrator.spice
 
 # The input transconductors G1 and G3 are the transconductor sheet with R_s
-# segments 0.93 um wide, which gives them 3% more G than G2 and GQ
+# segments 1.0 um wide, which gives them 3% more G than G2 and GQ
 build/netlist/transconductor_in.spice: build/netlist/transconductor.spice
 	sed -e 's/^\.subckt transconductor /.subckt transconductor_in /' \
-	    -e '/^XRS[0-9]* /s/ w=0\.9u / w=0.93u /' $< > $@
-	@segments=$$(grep -c '^XRS[0-9]* ' $@); widened=$$(grep -c '^XRS[0-9]* .* w=0.93u ' $@); \
+	    -e '/^XRS[0-9]* /s/ w=0\.97u / w=1.0u /' $< > $@
+	@segments=$$(grep -c '^XRS[0-9]* ' $@); widened=$$(grep -c '^XRS[0-9]* .* w=1.0u ' $@); \
 	test "$$segments" -gt 0 && test "$$widened" = "$$segments" || { echo "$$widened of $$segments R_s segments widened in $@" >&2; rm -f $@; exit 1; }
 
 # The drawn integrator's schematic for LVS: its level and its leaf cells

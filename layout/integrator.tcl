@@ -17,7 +17,7 @@ namespace eval layout::integrator {
     variable bank_gap 10.0
 
     # R_s segment width of the input transconductor, 3% more G
-    variable input_segment_width 0.93
+    variable input_segment_width 1.0
 
     # Port order of the schematic's .subckt line
     variable ports {ina_p ina_n inb_p inb_n outp outn vcm vbn vbp cmc_out cmc_in

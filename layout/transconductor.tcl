@@ -6,27 +6,27 @@ namespace eval layout::transconductor {
     namespace import ::layout::rows::*
 
     # Device sizes, one finger each
-    variable pair_w 3.0       ;# 8 fingers a side, cross-quad of 2-finger segments
+    variable pair_w 5.0       ;# 8 fingers a side, cross-quad of 2-finger segments
     variable pair_l 0.2       ;# raises Vgs, which gives the cascode its headroom
-    variable cascode_w 12.0   ;# low density keeps Vdsat under 155 mV
+    variable cascode_w 12.0   ;# low density keeps Vdsat near 140 mV at ff
     variable cascode_l 1.0
-    variable cascode_fingers 12 ;# a side, two segments of six
+    variable cascode_fingers 24 ;# a side, two segments of twelve
     variable tail_w 4.0       ;# unit finger shared by every NMOS on vbn
     variable tail_l 4.0
     variable tail_fingers 20  ;# per tail, split over two halves of the row
     variable load_w 9.0       ;# unit finger shared by every PMOS on vbp
     variable load_l 4.0
     variable load_fingers 15
-    variable control_w 14.4   ;# two fingers make 0.375 of the cmfb diode
+    variable control_w 14.7   ;# two fingers make 0.38 of the cmfb diode
     variable control_l 2.0
-    variable diode_w 7.3      ;# cascode replica at its current density
-    variable diode_l 1.0
-    variable rs_w 0.9         ;# R_s sets G, so its length moves the corner
+    variable diode_w 7.6      ;# at the cascode's current density
+    variable diode_l 0.5      ;# Vth step over the cascode's 1 um sets the pair's Vds
+    variable rs_w 0.97         ;# R_s sets G, so its length moves the corner
     variable rs_l 0.5
     variable rs_segments 20   ;# short segments for their contact slope
     variable rs_pitch 2.1     ;# keeps the EXTBlock of neighbours 0.31 um apart
     variable rq_w 0.8
-    variable rq_l 93.0        ;# lifts MD's source 0.16 V above sm
+    variable rq_l 58        ;# lifts MD's source about 70 mV above sm
 
     # Floorplan
     # The rows stack from the vss rail up, and the tail row or the load row

@@ -6,7 +6,7 @@ nets = ["sp"] + ["r%d" % k for k in range(2, 11)] + ["sm"] + ["r%d" % k for k in
 y = -100
 for i in range(1, 21):
     cx = -760 + 80 * (i - 1)
-    print("C {sg13g2_pr/rppd.sym} %d %d 3 0 {name=RS%d w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}" % (cx, y, i))
+    print("C {sg13g2_pr/rppd.sym} %d %d 3 0 {name=RS%d w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}" % (cx, y, i))
 for i in range(1, 20):
     left = -760 + 80 * (i - 1) + 30
     right = left + 20

@@ -145,29 +145,29 @@ N 0 -330 40 -330 {lab=vss}
 C {lab_pin.sym} 40 -330 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 0 -300 0 -280 {lab=dq}
 C {lab_wire.sym} 0 -290 0 0 {name=l20 sig_type=std_logic lab=dq}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=54u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=58u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N 0 -220 0 -100 {lab=sm}
 C {lab_wire.sym} 0 -200 0 0 {name=l21 sig_type=std_logic lab=sm}
-C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -680 -100 3 0 {name=RS2 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -600 -100 3 0 {name=RS3 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -520 -100 3 0 {name=RS4 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -440 -100 3 0 {name=RS5 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -360 -100 3 0 {name=RS6 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -280 -100 3 0 {name=RS7 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -200 -100 3 0 {name=RS8 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -120 -100 3 0 {name=RS9 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} -40 -100 3 0 {name=RS10 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 40 -100 3 0 {name=RS11 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 120 -100 3 0 {name=RS12 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 200 -100 3 0 {name=RS13 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 280 -100 3 0 {name=RS14 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=RS15 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 440 -100 3 0 {name=RS16 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 520 -100 3 0 {name=RS17 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 600 -100 3 0 {name=RS18 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 680 -100 3 0 {name=RS19 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
-C {sg13g2_pr/rppd.sym} 760 -100 3 0 {name=RS20 w=0.9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -680 -100 3 0 {name=RS2 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -600 -100 3 0 {name=RS3 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -520 -100 3 0 {name=RS4 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -440 -100 3 0 {name=RS5 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -360 -100 3 0 {name=RS6 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -280 -100 3 0 {name=RS7 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -200 -100 3 0 {name=RS8 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -120 -100 3 0 {name=RS9 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} -40 -100 3 0 {name=RS10 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 40 -100 3 0 {name=RS11 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 120 -100 3 0 {name=RS12 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 200 -100 3 0 {name=RS13 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 280 -100 3 0 {name=RS14 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 360 -100 3 0 {name=RS15 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 440 -100 3 0 {name=RS16 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 520 -100 3 0 {name=RS17 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 600 -100 3 0 {name=RS18 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 680 -100 3 0 {name=RS19 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 760 -100 3 0 {name=RS20 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N -730 -100 -710 -100 {lab=r2}
 C {lab_wire.sym} -720 -100 3 0 {name=lr2 sig_type=std_logic lab=r2}
 N -650 -100 -630 -100 {lab=r3}

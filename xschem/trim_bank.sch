@@ -7,16 +7,15 @@ E {}
 T {Trim bank} -600 -1000 0 0 0.5 0.5 {}
 T {p side above, n side below. A bit high switches its capacitors in, so code 31 is the largest capacitance.} -600 -940 0 0 0.25 0.25 {}
 T {MIPk, MINk, MBPk, MBNk minimum size, the bits are static} -500 -600 0 0 0.2 0.2 {}
-T {CFp, CFn 0.85 pF. With the extracted node parasitics,
+T {CFp, CFn 1.36 pF. With the extracted node parasitics,
 code 0 at slow and code 31 at fast land
 5% or more beyond 10 MHz} -520 -490 0 0 0.2 0.2 {}
-T {Unit 5.14 um square, 40.5 fF at 1.5 fF/um2
+T {Unit 6.97 um square, 74 fF at 1.5 fF/um2
 and 0.04 fF/um. Bit k is 2^k whole units} 1640 -500 0 0 0.2 0.2 {}
 T {Switches 0.5 um a unit, about 1.3 kOhm a unit
-(1.6 kOhm at slow), pole near 3.7 GHz.
-Drawn, each row holds one bit, so an off unit
-keeps about 4 fF of bottom-plate wiring and a step
-is about 36 fF a side, in proportion to its units} 1640 -380 0 0 0.2 0.2 {}
+(1.6 kOhm at slow), pole near 1.3 GHz at slow.
+Drawn, each row holds one bit, so a step is
+about 68 fF a side, in proportion to its units} 1640 -380 0 0 0.2 0.2 {}
 C {iopin.sym} 2000 -520 0 0 {name=p1 lab=outp}
 C {iopin.sym} 2000 -220 0 0 {name=p2 lab=outn}
 C {ipin.sym} -640 -800 0 0 {name=p3 lab=t0}
@@ -183,10 +182,10 @@ N 1780 -740 1780 -730 {lab=g4}
 N 1780 -740 1880 -740 {lab=g4}
 C {lab_pin.sym} 1880 -740 0 1 {name=l15 sig_type=std_logic lab=g4}
 N 0 -520 2000 -520 {lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=CFp model=cap_cmim w=31.8e-6 l=31.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=CFp model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 N 0 -500 0 -520 {lab=outp}
 N 0 -440 0 -290 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 -470 0 0 {name=C0p model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -470 0 0 {name=C0p model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 250 -500 250 -520 {lab=outp}
 N 250 -440 250 -390 {lab=bp0p}
 C {lab_wire.sym} 250 -415 0 0 {name=l16 sig_type=std_logic lab=bp0p}
@@ -196,7 +195,7 @@ N 250 -360 260 -360 {lab=vss}
 N 260 -360 260 -290 {lab=vss}
 N 210 -360 190 -360 {lab=g0}
 C {lab_pin.sym} 190 -360 0 0 {name=l17 sig_type=std_logic lab=g0}
-C {sg13g2_pr/cap_cmim.sym} 500 -470 0 0 {name=C1p[1:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -470 0 0 {name=C1p[1:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 500 -500 500 -520 {lab=outp}
 N 500 -440 500 -390 {lab=bp1p}
 C {lab_wire.sym} 500 -415 0 0 {name=l18 sig_type=std_logic lab=bp1p}
@@ -206,7 +205,7 @@ N 500 -360 510 -360 {lab=vss}
 N 510 -360 510 -290 {lab=vss}
 N 460 -360 440 -360 {lab=g1}
 C {lab_pin.sym} 440 -360 0 0 {name=l19 sig_type=std_logic lab=g1}
-C {sg13g2_pr/cap_cmim.sym} 750 -470 0 0 {name=C2p[3:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -470 0 0 {name=C2p[3:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 750 -500 750 -520 {lab=outp}
 N 750 -440 750 -390 {lab=bp2p}
 C {lab_wire.sym} 750 -415 0 0 {name=l20 sig_type=std_logic lab=bp2p}
@@ -216,7 +215,7 @@ N 750 -360 760 -360 {lab=vss}
 N 760 -360 760 -290 {lab=vss}
 N 710 -360 690 -360 {lab=g2}
 C {lab_pin.sym} 690 -360 0 0 {name=l21 sig_type=std_logic lab=g2}
-C {sg13g2_pr/cap_cmim.sym} 1000 -470 0 0 {name=C3p[7:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -470 0 0 {name=C3p[7:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 1000 -500 1000 -520 {lab=outp}
 N 1000 -440 1000 -390 {lab=bp3p}
 C {lab_wire.sym} 1000 -415 0 0 {name=l22 sig_type=std_logic lab=bp3p}
@@ -226,7 +225,7 @@ N 1000 -360 1010 -360 {lab=vss}
 N 1010 -360 1010 -290 {lab=vss}
 N 960 -360 940 -360 {lab=g3}
 C {lab_pin.sym} 940 -360 0 0 {name=l23 sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 1250 -470 0 0 {name=C4p[15:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 -470 0 0 {name=C4p[15:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 1250 -500 1250 -520 {lab=outp}
 N 1250 -440 1250 -390 {lab=bp4p}
 C {lab_wire.sym} 1250 -415 0 0 {name=l24 sig_type=std_logic lab=bp4p}
@@ -237,10 +236,10 @@ N 1260 -360 1260 -290 {lab=vss}
 N 1210 -360 1190 -360 {lab=g4}
 C {lab_pin.sym} 1190 -360 0 0 {name=l25 sig_type=std_logic lab=g4}
 N 0 -220 2000 -220 {lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 0 -170 0 0 {name=CFn model=cap_cmim w=31.8e-6 l=31.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -170 0 0 {name=CFn model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 N 0 -200 0 -220 {lab=outn}
 N 0 -140 0 10 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 -170 0 0 {name=C0n model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -170 0 0 {name=C0n model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 250 -200 250 -220 {lab=outn}
 N 250 -140 250 -90 {lab=bp0n}
 C {lab_wire.sym} 250 -115 0 0 {name=l26 sig_type=std_logic lab=bp0n}
@@ -250,7 +249,7 @@ N 250 -60 260 -60 {lab=vss}
 N 260 -60 260 10 {lab=vss}
 N 210 -60 190 -60 {lab=g0}
 C {lab_pin.sym} 190 -60 0 0 {name=l27 sig_type=std_logic lab=g0}
-C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=C1n[1:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -170 0 0 {name=C1n[1:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 500 -200 500 -220 {lab=outn}
 N 500 -140 500 -90 {lab=bp1n}
 C {lab_wire.sym} 500 -115 0 0 {name=l28 sig_type=std_logic lab=bp1n}
@@ -260,7 +259,7 @@ N 500 -60 510 -60 {lab=vss}
 N 510 -60 510 10 {lab=vss}
 N 460 -60 440 -60 {lab=g1}
 C {lab_pin.sym} 440 -60 0 0 {name=l29 sig_type=std_logic lab=g1}
-C {sg13g2_pr/cap_cmim.sym} 750 -170 0 0 {name=C2n[3:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -170 0 0 {name=C2n[3:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 750 -200 750 -220 {lab=outn}
 N 750 -140 750 -90 {lab=bp2n}
 C {lab_wire.sym} 750 -115 0 0 {name=l30 sig_type=std_logic lab=bp2n}
@@ -270,7 +269,7 @@ N 750 -60 760 -60 {lab=vss}
 N 760 -60 760 10 {lab=vss}
 N 710 -60 690 -60 {lab=g2}
 C {lab_pin.sym} 690 -60 0 0 {name=l31 sig_type=std_logic lab=g2}
-C {sg13g2_pr/cap_cmim.sym} 1000 -170 0 0 {name=C3n[7:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -170 0 0 {name=C3n[7:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 1000 -200 1000 -220 {lab=outn}
 N 1000 -140 1000 -90 {lab=bp3n}
 C {lab_wire.sym} 1000 -115 0 0 {name=l32 sig_type=std_logic lab=bp3n}
@@ -280,7 +279,7 @@ N 1000 -60 1010 -60 {lab=vss}
 N 1010 -60 1010 10 {lab=vss}
 N 960 -60 940 -60 {lab=g3}
 C {lab_pin.sym} 940 -60 0 0 {name=l33 sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 1250 -170 0 0 {name=C4n[15:0] model=cap_cmim w=6.88e-6 l=6.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 -170 0 0 {name=C4n[15:0] model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
 N 1250 -200 1250 -220 {lab=outn}
 N 1250 -140 1250 -90 {lab=bp4n}
 C {lab_wire.sym} 1250 -115 0 0 {name=l34 sig_type=std_logic lab=bp4n}
