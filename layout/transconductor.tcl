@@ -9,8 +9,8 @@ namespace eval layout::transconductor {
     variable pair_w 5.0       ;# 8 fingers a side, cross-quad of 2-finger segments
     variable pair_l 0.2       ;# raises Vgs, which gives the cascode its headroom
     variable cascode_w 12.0   ;# low density keeps Vdsat near 140 mV at ff
-    variable cascode_l 1.0
-    variable cascode_fingers 24 ;# a side, two segments of twelve
+    variable cascode_l 0.5
+    variable cascode_fingers 12 ;# a side, two segments of six
     variable tail_w 4.0       ;# unit finger shared by every NMOS on vbn
     variable tail_l 4.0
     variable tail_fingers 20  ;# per tail, split over two halves of the row
@@ -19,14 +19,14 @@ namespace eval layout::transconductor {
     variable load_fingers 15
     variable control_w 14.7   ;# two fingers make 0.38 of the cmfb diode
     variable control_l 2.0
-    variable diode_w 7.6      ;# at the cascode's current density
-    variable diode_l 0.5      ;# Vth step over the cascode's 1 um sets the pair's Vds
-    variable rs_w 0.97         ;# R_s sets G, so its length moves the corner
+    variable diode_w 3.78     ;# at the cascode's current density
+    variable diode_l 0.25     ;# Vth step over the cascode's 0.5 um sets the pair's Vds
+    variable rs_w 0.97        ;# R_s sets G, so its length moves the corner
     variable rs_l 0.5
     variable rs_segments 20   ;# short segments for their contact slope
     variable rs_pitch 2.1     ;# keeps the EXTBlock of neighbours 0.31 um apart
     variable rq_w 0.8
-    variable rq_l 58        ;# lifts MD's source about 70 mV above sm
+    variable rq_l 31        ;# lifts MD's source about 50 mV above sm
 
     # Floorplan
     # The rows stack from the vss rail up, and the tail row or the load row
@@ -184,7 +184,8 @@ proc layout::transconductor::draw {cell segment_width} {
     # Place the cascode diode beside RQ's far end
     # It sits just above the middle tap strip and spans RQ's row, where its
     # left stripe takes dq and its right stripe leaves on Metal2 for the vcas
-    # column. The right stripe is tied to the gate on Metal1.
+    # column. The right stripe is tied to the gate on Metal1, clear of the
+    # left stripe, since MD is short.
     set x_md [expr {$x_vcas - 2.0}]
     set y_md [expr {$tap_middle + 1.35 + $diode_w / 2.0}]
     mos md sg13_lv_nmos $x_md $y_md $diode_w $diode_l 1 top "" \
@@ -192,7 +193,9 @@ proc layout::transconductor::draw {cell segment_width} {
     set y_md_gate [expr {$y_md + $diode_w / 2.0 + 0.22}]
     set x_md_source [stripe $x_md 1 $diode_l 0]
     set x_md_drain [stripe $x_md 1 $diode_l 1]
-    rect metal1 $x_md [expr {$y_md + $diode_w / 2.0 - 0.2}] [expr {$x_md_drain + 0.13}] [expr {$y_md_gate + 0.08}]
+    rect metal1 [expr {$x_md_drain - 0.13}] [expr {$y_md + $diode_w / 2.0 - 0.2}] \
+        [expr {$x_md_drain + 0.13}] [expr {$y_md_gate + 0.08}]
+    rect metal1 $x_md [expr {$y_md_gate - 0.08}] [expr {$x_md_drain + 0.13}] [expr {$y_md_gate + 0.08}]
     via2 $x_md_source $y_rq
     track $y_rq [expr {$x_rq_end - 0.15}] [expr {$x_md_source + 0.15}]
     rect metal2 [expr {$x_md_drain - 0.1}] [expr {$y_rq - 0.2}] [expr {$x_vcas + 0.2}] [expr {$y_rq + 0.2}]

@@ -5,8 +5,8 @@ namespace eval layout::trim_bank {
     # Capacitor sides, which the whole floorplan follows
     # Keep both on the 0.01 um grid, so that every derived edge lands on the
     # 5 nm grid.
-    variable unit_side 6.97      ;# unit of the binary bits, about 72 fF
-    variable fixed_side 30.0     ;# C_f, about 1.52 pF a side
+    variable unit_side 6.97      ;# unit of the binary bits, about 74 fF
+    variable fixed_side 34.6     ;# C_f, about 1.80 pF a side
 
     # Clearances around the capacitors
     variable plate_margin 0.6    ;# bottom plate past the MIM, as the generator draws it

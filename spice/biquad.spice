@@ -13,8 +13,8 @@ xint2 v1p v1n outn outp outp outn vcm vbn vbp cmc2_out cmc2_in t0 t1 t2 t3 t4 vd
 
 * Second bank and fixed Q capacitor make C1 twice C2
 xtrim1 v1p v1n t0 t1 t2 t3 t4 vdd vss trim_bank
-xcq1p v1p vss cap_cmim w=33.0u l=33.0u   ; 1.64 pF, twice the V2 parasitics less those of V1 (both banks extracted), keeps C1/C2 at 2 and Q within 2% between codes 0 and 31
-xcq1n v1n vss cap_cmim w=33.0u l=33.0u
+xcq1p v1p vss cap_cmim w=25.5u l=25.5u   ; 0.98 pF, where Q at codes 0 and 31 agree within 1% at tt, slow and fast (both banks extracted); the nodes' conductance holds Q near 0.69
+xcq1n v1n vss cap_cmim w=25.5u l=25.5u
 .ends
 
 * Filter as the chip sees it

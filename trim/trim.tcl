@@ -5,11 +5,11 @@ namespace eval trim {
     # The unit is the drawn bank's mean step at tt, twice its differential
     # 34.2 fF, which the units' bottom-plate wiring keeps under the MIM's
     # 74 fF. The node value is the filter's own, taken from f-3dB at codes 0
-    # and 31 at tt with the integrators and V1's bank extracted (13.28 and
-    # 7.50 MHz): it counts V1 as well, and the off capacitance of the units.
-    variable capFixed 1.355e-12
+    # and 31 at tt with the integrators and V1's bank extracted (12.90 and
+    # 7.37 MHz): it counts V1 as well, and the off capacitance of the units.
+    variable capFixed 1.801e-12
     variable capUnit 68.4e-15
-    variable capNode 1.399e-12
+    variable capNode 1.026e-12
     variable codeMax 31
 
     # Search conditions

@@ -14,8 +14,8 @@ three quarters of a weak-inversion load, for noise} -1260 -700 0 0 0.2 0.2 {}
 T {MC1, MC2 controlled loads, 0.38 of the cmfb diode,
 the share that tails less fixed loads and MQ leave} -1260 -500 0 0 0.2 0.2 {}
 T {MK1, MK2 cascodes lift the node resistance.
-A low density keeps Vdsat near 140 mV at ff, so they
-hold Vdsat + 50 mV at the ff crossings} -1260 -450 0 0 0.2 0.2 {}
+A low density keeps Vdsat near 140 mV at ff, and
+L 0.5 um keeps their pole near 1 GHz} -1260 -450 0 0 0.2 0.2 {}
 T {M1, M2 input pair, gm about 1.5 mS.
 L 0.2 um raises Vth and so Vgs, which gives the cascode
 its headroom above the pair. 8 um2 for offset} -1260 -340 0 0 0.2 0.2 {}
@@ -23,11 +23,11 @@ T {MT1, MT2 split tails, 20 vbn unit fingers each.
 The 4 um x 4 um unit runs at gm/Id about 11, for noise} -1260 -10 0 0 0.2 0.2 {}
 T {MQ one vbp unit, 4.2 uA
 for the cascode bias} 140 -600 0 0 0.2 0.2 {}
-T {MD at the cascode's density, but L 0.5 um against
-MK's 1 um: the Vth step adds about 50 mV to M1's Vds,
+T {MD at the cascode's density, but L 0.25 um against
+MK's 0.5 um: the Vth step adds about 70 mV to M1's Vds,
 more when cold, where HD3 needs it, less when hot,
 where MK needs it} 140 -370 0 0 0.2 0.2 {}
-T {RQ lifts MD's source about 70 mV above sm. With MD's
+T {RQ lifts MD's source about 50 mV above sm. With MD's
 step it sets M1's Vds near its Vdsat. vcas follows
 the input common mode and process} 140 -280 0 0 0.2 0.2 {}
 T {RS1 to RS20 make R_s, 4.4 kOhm in 20 short segments. Their contacts give R_s
@@ -83,8 +83,8 @@ N 840 -500 840 -470 {lab=outp}
 N 840 -470 840 -430 {lab=outp}
 N 840 -470 900 -470 {lab=outp}
 C {lab_pin.sym} 900 -470 0 1 {name=l5 sig_type=std_logic lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=1u w=288u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=1u w=288u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -820 -400 0 1 {name=MK1 l=0.5u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -400 0 0 {name=MK2 l=0.5u w=144u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -840 -400 -850 -400 {lab=vss}
 N -850 -400 -850 -350 {lab=vss}
 C {lab_pin.sym} -850 -350 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -138,14 +138,14 @@ C {lab_pin.sym} -60 -560 0 0 {name=l18 sig_type=std_logic lab=vbp}
 N 0 -530 0 -400 {lab=vcas}
 N 0 -400 0 -380 {lab=vcas}
 N 0 -380 0 -360 {lab=vcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=0.5u w=7.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -330 0 0 {name=MD l=0.25u w=3.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -40 -330 -40 -380 {lab=vcas}
 N -40 -380 0 -380 {lab=vcas}
 N 0 -330 40 -330 {lab=vss}
 C {lab_pin.sym} 40 -330 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 0 -300 0 -280 {lab=dq}
 C {lab_wire.sym} 0 -290 0 0 {name=l20 sig_type=std_logic lab=dq}
-C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=58u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
+C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=RQ w=0.8u l=31u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}
 N 0 -220 0 -100 {lab=sm}
 C {lab_wire.sym} 0 -200 0 0 {name=l21 sig_type=std_logic lab=sm}
 C {sg13g2_pr/rppd.sym} -760 -100 3 0 {name=RS1 w=0.97u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0.01}

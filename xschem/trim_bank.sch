@@ -7,7 +7,7 @@ E {}
 T {Trim bank} -600 -1000 0 0 0.5 0.5 {}
 T {p side above, n side below. A bit high switches its capacitors in, so code 31 is the largest capacitance.} -600 -940 0 0 0.25 0.25 {}
 T {MIPk, MINk, MBPk, MBNk minimum size, the bits are static} -500 -600 0 0 0.2 0.2 {}
-T {CFp, CFn 1.36 pF. With the extracted node parasitics,
+T {CFp, CFn 1.80 pF. With the extracted node parasitics,
 code 0 at slow and code 31 at fast land
 5% or more beyond 10 MHz} -520 -490 0 0 0.2 0.2 {}
 T {Unit 6.97 um square, 74 fF at 1.5 fF/um2
@@ -182,7 +182,7 @@ N 1780 -740 1780 -730 {lab=g4}
 N 1780 -740 1880 -740 {lab=g4}
 C {lab_pin.sym} 1880 -740 0 1 {name=l15 sig_type=std_logic lab=g4}
 N 0 -520 2000 -520 {lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=CFp model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -470 0 0 {name=CFp model=cap_cmim w=34.6e-6 l=34.6e-6 m=1 spiceprefix=X}
 N 0 -500 0 -520 {lab=outp}
 N 0 -440 0 -290 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 250 -470 0 0 {name=C0p model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
@@ -236,7 +236,7 @@ N 1260 -360 1260 -290 {lab=vss}
 N 1210 -360 1190 -360 {lab=g4}
 C {lab_pin.sym} 1190 -360 0 0 {name=l25 sig_type=std_logic lab=g4}
 N 0 -220 2000 -220 {lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 0 -170 0 0 {name=CFn model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -170 0 0 {name=CFn model=cap_cmim w=34.6e-6 l=34.6e-6 m=1 spiceprefix=X}
 N 0 -200 0 -220 {lab=outn}
 N 0 -140 0 10 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 250 -170 0 0 {name=C0n model=cap_cmim w=6.97e-6 l=6.97e-6 m=1 spiceprefix=X}
