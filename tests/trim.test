@@ -215,6 +215,12 @@ test search-steps-down "a die that the estimate leaves high steps down twice" -b
     list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] < [dict get $result wanted] - 1}]
 } -result {1 1}
 
+test search-steps-down-units "a die ten units of node low of the design steps down twice or more" -body {
+    set measure [offset_die [expr {-10 * $trim::capUnit}]]
+    set result [trim::search_code $measure]
+    list [expr {[dict get $result code] == [best_code $measure]}] [expr {[dict get $result code] < [dict get $result wanted] - 1}]
+} -result {1 1}
+
 test clamp-high "a die that asks for code 35 gives 31, saturated" -body {
     set result [trim::search_code {die_for_code 35}]
     list [dict get $result wanted] [dict get $result code] [dict get $result saturated]
