@@ -134,3 +134,11 @@ An input pair at L 0.2 um sits on the kit's threshold roll-up and takes 80 to 10
 ## Noise redesign, wider pair and HD3 at slow
 
 A 40 um pair (8 um2) brings the offset sigma to about 3.1 mV, but its Vgs is 35 mV lower. Taking that from the pair's Vds kept the cascode's margin at the ff crossings, but left the pair 20 mV under its Vdsat at every corner, and HD3 at slow fell to -44.9 dBc against the -50 dBc budget (hd3 bench, schematic). RQ's drop tracks the pair's Vdsat, so the pair's margin is the same at every corner, while the stack is short only at ff and HD3 suffers only at slow. The cascode's replica MD was moved to L 0.5 um against the cascode's 1 um. The threshold step between them adds about 50 mV to the pair's Vds, 8 mV more at ss and -20 C than at ff and 85 C, so RQ was cut to 54 um. The pair then sits 2 mV under its Vdsat at slow and about 20 mV under at ff, HD3 at slow reads -51.2 dBc, and the cascode keeps 63 to 67 mV over its Vdsat at the ff crossings (schematic).
+
+## Cascode pole at 1 um
+
+With the cascode at 288 um x 1 um, so that its replica's threshold step could be taken against a 1 um device, the model read the corner 2.3% under the extracted filter's at tt (model bench: 9.96 against 10.20 MHz), where it had agreed within 0.7%, and Q at code 0 read 0.72. The cascode's 1.4 pF or so of gate on the pair's drain made a pole near 110 MHz, about 3 degrees of excess phase at 10 MHz in each transconductor, which raises Q and which the model's one-pole blocks do not carry. The cascode is now 144 um x 0.5 um at the same density, its replica MD 3.78 um x 0.25 um, whose threshold step is about 70 mV, and RQ 31 um. The model then agrees within 0.07% at all three corners (model bench, extracted integrators).
+
+## Q at 0.65 without the cascode's excess phase
+
+With the shorter cascode the extra Q went too: Q read 0.65 at code 0, the gain at 5 MHz -0.51 dB at slow against the butterworth_shape limit of -0.51 dB, and Q moved 2.4 to 3.0% between codes 0 and 31 (trim bench, no mismatch). The short input pair has about a fifth of the old pair's output resistance, so the cascoded side now sets about three quarters of the node's conductance (tt: MK 109 uS and M1 202 uS of gds against 3.3 uS in the loads). Giving the pair 13 mV more Vds moved Q by under 0.1%. The Q capacitor was brought down from 33 to 25.5 um, which raises C2/C1, and C_f up from 30 to 34.6 um to keep code 12 at the centre: Q is 0.69 to 0.70, its spread 0.07 to 0.93%, and the gain at 5 MHz -0.33 to -0.36 dB (trim bench at tt, slow and fast, no mismatch).
