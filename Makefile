@@ -33,7 +33,7 @@ build/netlist/integrator.spice: spice/integrator.spice $(NETLISTS) build/netlist
 # Draw the integrator in Magic and add the resistor blocking layer
 layout: build/gds/integrator.gds build/gds/trim_bank.gds
 
-build/gds/integrator.gds: layout/integrator.tcl layout/transconductor.tcl layout/cmfb.tcl layout/trim_bank.tcl layout/extblock.py
+build/gds/integrator.gds: layout/integrator.tcl layout/transconductor.tcl layout/cmfb.tcl layout/trim_bank.tcl layout/rows.tcl layout/extblock.py
 	@mkdir -p $(@D) build/magic
 	rm -f build/magic/*.mag
 	cd build/magic && INTEGRATOR_GDS=$(CURDIR)/$@ magic -dnull -noconsole \

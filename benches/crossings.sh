@@ -9,35 +9,34 @@ out=build/crossings
 mkdir -p "$out"
 failed=""
 
-# Run each bench once at each crossing, without mismatch
+# Run one bench once at one crossing, without mismatch
+# A missed row is a figure to record; a run that printed no figure failed.
+run_bench() {
+    local bench=$1 corner=$2
+    shift 2
+    local log="$out/${bench}_${corner}.log"
+    signoff sim benches/crossings.toml "$bench" --corner "$corner" --samples 0 "$@" \
+        --out "$out/${bench}_${corner}" > "$log" 2>&1
+    local status=$?
+    grep -E "^($bench|row) " "$log"
+    if ! grep -qE "^$bench $corner" "$log"; then
+        echo "   no figures (exit $status), see $log"
+        failed="$failed ${bench}@${corner}"
+    fi
+}
+
+# Run each bench at each crossing
 for corner in $corners; do
     for bench in $benches; do
         echo "== $bench at $corner"
-        log="$out/${bench}_${corner}.log"
-        signoff sim benches/crossings.toml "$bench" --corner "$corner" --samples 0 \
-            --out "$out/${bench}_${corner}" > "$log" 2>&1
-        status=$?
-        grep -E "^($bench|row) " "$log"
-        # A missed row is a figure to record; a run that printed no figure failed
-        if ! grep -qE "^$bench $corner" "$log"; then
-            echo "   no figures (exit $status), see $log"
-            failed="$failed ${bench}@${corner}"
-        fi
+        run_bench "$bench" "$corner"
     done
 done
 
 # Read the input cascodes' Vdsat on the schematic at each crossing
 for corner in $corners; do
     echo "== cascode at $corner (schematic)"
-    log="$out/cascode_${corner}.log"
-    signoff sim benches/crossings.toml cascode --corner "$corner" --samples 0 --schematic \
-        --out "$out/cascode_${corner}" > "$log" 2>&1
-    status=$?
-    grep -E "^cascode " "$log"
-    if ! grep -qE "^cascode $corner" "$log"; then
-        echo "   no figures (exit $status), see $log"
-        failed="$failed cascode@${corner}"
-    fi
+    run_bench cascode "$corner" --schematic
 done
 
 if [ -n "$failed" ]; then

@@ -186,6 +186,21 @@ The plan's next step, the noise from the unused power budget, was read against i
      - Severity
      - Fix
      - Covered by
+   * - N15
+     - Scaling C, G and the currents by 1.5 does not reach 140 uVrms at fast within 1.0 mW. About 99% of the noise power scales as 1/k, so k = 1.5 gives 162 uVrms at fast and 153 at tt, and k = 2 would cost 1.33 mW.
+     - serious
+     - The currents were scaled by about 1.6 (the reference carries 21 uA at tt) and G and C by about 1.8, so that the current sources' noise, which falls as the square of G and C at a given current, pays for the 12% extra. The tails run at gm/Id 11.3 (0.63 of before), the fixed loads at 8.7 (0.78) and the controlled loads unchanged at 10.6. The filter reads 114.5, 125.2 and 134.6 uVrms at slow, tt and fast for 1.056 mW at tt, with HD3 at -53.3 dBc at slow and the offset sigma at 3.24 to 3.28 mV (signoff run of biquad.toml on commit e34c2d6, integrators and V1's bank extracted). The sizings that failed on the way are in the design failures.
+     - noise at tt, slow and fast, now met; power at tt
+   * - N16
+     - Uniform extra overdrive on the vbp unit pulls vbp and cmc below what the devices on them can take: MQ about 0.1 V in triode at ff, 85 C, 1.08 V, the reference cascode MNC out of its 97 mV, and the cmfb pairs 60 mV into triode if the controlled loads took it too.
+     - serious
+     - The overdrive was budgeted per group as planned, and the controlled loads kept theirs, so cmc and the cmfb pairs moved little. The tails' overdrive lifts vbn by 90 mV, which MNC pays for as well, so the reference runs at K = 2 (30 mV less across RB) with MN2's drain about 50 mV under vbn. The input cascode needed more than the plan gave: the input pair is 40 um x 0.2 um, whose threshold roll-up lifts its Vgs, and the cascode's replica MD is shorter than the cascode, so that the pair's Vds falls when hot, where the cascode needs room, and rises when cold, where HD3 needs it. The least margins over Vdsat are in doc/crossings.md, read from the headroom print on the extracted filter and the cascode bench on the schematic.
+     - the headroom print of every deck (mq_vsd_mv, cmfb_pair_vds_mv, bias_cascode_vds_mv, bias_cascode_headroom_mv beside the tails, pairs, cascodes and loads), the cascode bench at each crossing, doc/crossings.md
+   * - N17
+     - Scaling G fails the project's own feedback_transconductance row: G2 moves from 94 uS to about 150 uS, outside 85 to 105 uS.
+     - minor
+     - The row moved with the new design value of G2, 162.3 uS at tt, and keeps its width of about 10% either side, 146 to 179 uS. The planted half_degeneration fault reads 260.8 uS there and the corner 16.2 MHz (signoff run of biquad.toml on commit e34c2d6, faults group).
+     - feedback_transconductance, and the faults half_degeneration_model and half_degeneration
    * - N18
      - The bank's range is sized on a filter whose V1 bank is schematic. Q drifts from 0.73 at code 0 to 0.69 at code 31 because only V2's bank carries drawn bottom-plate loads, and drawing V1's bank would take 4 to 6% off the range at the extremes, so code 0 at slow would reach only 9.9 to 10.2 MHz against the 10.5 MHz needed.
      - serious

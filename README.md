@@ -10,52 +10,52 @@ saiga-biquad is the baseband channel-select filter of an IHP SG13G2 receiver. It
                                            +-GQ--+  (inverting, damping)
 ```
 
-Four source-degenerated transconductors form two integrators. Each integrator holds the two transconductors of its node, a common-mode feedback amplifier and a trim bank. A second trim bank and a fixed capacitor on V1 keep C1/C2 at 2, so Q rests on a capacitor ratio and the trim code moves only the corner. A constant-gm reference with a start-up branch biases every block, and a cascode on its mirror keeps its current within 1.1% over supply.
+Four source-degenerated transconductors form two integrators. Each integrator holds the two transconductors of its node, a common-mode feedback amplifier and a trim bank. A second trim bank and a fixed capacitor on V1 keep C1/C2 at 2, so Q rests on a capacitor ratio and the trim code moves only the corner. A constant-gm reference with a start-up branch biases every block, and a cascode on its mirror keeps its current within 2.4% over supply.
 
-Each transconductor has a cascoded input pair, whose cascode gate is taken from the midpoint of the degeneration resistor through a replica diode and a resistor, so that the pair's Vds follows the input common mode and process. The cascodes keep the node's own conductance positive and small, which holds Q over supply and temperature. The degeneration resistor is 20 short rppd segments, whose contacts give it a negative temperature slope that offsets the node's rising conductance. The input transconductors G1 and G3 have 3% more G than G2 and GQ, which offsets that conductance in the passband gain. The design review and the design failures in doc/ give the reasons and the attempts.
+Each transconductor has a cascoded input pair, whose cascode gate is taken from the midpoint of the degeneration resistor through a replica diode and a resistor, so that the pair's Vds follows the input common mode and process. The pair is 0.2 um long, where the kit's threshold roll-up lifts its Vgs, which leaves the cascode its Vdsat plus 65 mV at every crossing, and the replica is shorter than the cascode, so that the pair gets more Vds when cold and less when hot. The tails and the fixed loads run at more overdrive than a weak-inversion source, which lowers their noise, and the currents, G and C are about 1.6 to 1.8 times those of the first design, for output noise of 115 to 135 uVrms at 1.06 mW. The cascodes keep the node's own conductance positive and small, which holds Q over supply and temperature. The degeneration resistor is 20 short rppd segments, whose contacts give it a negative temperature slope that offsets the node's rising conductance. The input transconductors G1 and G3 have 3% more G than G2 and GQ, which offsets that conductance in the passband gain. The design review and the design failures in doc/ give the reasons and the attempts.
 
 ## Results
 
-The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit 174a145 in the work tree, with edits to the docs uncommitted that the run does not read. Its verdict was SIGNOFF PASS (17 of 17 rows, 3 of 3 planted faults). Both integrators of the filter, the bench's next stage and the second trim bank on V1 are drawn, and signoff extracts them from their layouts (the row integrator_extracted counts the integrator's 837 wiring capacitors in the netlist of the trim search). The bias cell is simulated from its schematic with estimated wire loads, so signoff labels every row "on the schematic". The model_agreement row compares the real-number model with the transistors at each corner. The datasheet (doc/datasheet.md) gives the same figures with their conditions, and the Model records (doc/model_records.md) hold the model's long records.
+The table is copied from spec/table.md of `signoff run signoff/biquad.toml` on commit e34c2d6 in the work tree. Its verdict was SIGNOFF PASS (17 of 17 rows, 3 of 3 planted faults). Both integrators of the filter, the bench's next stage and the second trim bank on V1 are drawn, and signoff extracts them from their layouts (the row integrator_extracted counts the integrator's 780 wiring capacitors in the netlist of the trim search). The bias cell is simulated from its schematic with estimated wire loads, so signoff labels every row "on the schematic". The model_agreement row compares the real-number model with the transistors at each corner. The datasheet (doc/datasheet.md) gives the same figures with their conditions, and the Model records (doc/model_records.md) hold the model's long records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 0.954 | % | tt temp=27 vdd=1.2 sample 1 | 0.0182 | 0.954 | met on the schematic |
-| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 1.8845 | % | fast temp=85 vdd=1.08 | 0.1431 | 1.8845 | met on the schematic |
-| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 31.271 | mV | fast vdd=1.08 sample 24 | 0.17713 | 31.271 | met on the schematic |
-| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | -0.14332 | dB | fast | -0.14332 | -0.03366 | met on the schematic |
-| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -54.051 | dBc | slow | -54.051 | -54.051 | met on the schematic |
-| untrimmed differential output offset, sigma from Monte Carlo (transistors) | at most 5 | 2.9227 | mV | fast, sigma of 50 samples | 2.8168 | 2.9227 | met on the schematic |
-| \|noise-based offset sigma / fixed-seed Monte Carlo offset sigma - 1\| at each process corner (transistors) | at most 20 | 1.9639 | % | slow | 1.2214 | 1.9639 | met on the schematic |
-| supply power from a transient after start-up (transistors) | at most 1.2 | 0.66368 | mW | tt | 0.66368 | 0.66368 | met on the schematic |
-| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 196.67 | uVrms | fast | 171.37 | 196.67 | missed on the schematic (stretch) |
-| -3 dB corner at the nominal trim code (transistors) | at least 9.5, at most 10.5 | 10.199 | MHz | tt | 10.199 | 10.199 | met on the schematic |
-| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 20.747 | dB | fast | 20.747 | 26.037 | met on the schematic |
-| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 65.345 | deg | fast | 65.345 | 83.785 | met on the schematic |
-| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 4.8037 | us | slow | 0.89576 | 4.8037 | met on the schematic |
-| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 | 0.6314 | % | fast | 0.4883 | 0.6314 | met on the schematic |
-| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.3958 | dB | slow temp=27 vdd=1.2 sample 28 | -0.3958 | -0.2622 | met on the schematic |
-| \|Q at code 31 / Q at code 0 - 1\| at 27 C and 1.2 V, Q read as the gain where the phase has fallen 90 degrees over the gain at 100 kHz, every process corner and mismatch sample (extracted integrators and V1's bank) | at most 2 | 0.6049 | % | slow temp=27 vdd=1.2 sample 3 | 0.0003 | 0.6049 | met on the schematic |
-| G of the feedback transconductor G2 from its block run in the model's characterisation, within about 10% of its typical design value (94 uS at the first characterisation), so that a slip in R_s shows before trim hides it (extracted integrator) | at least 85, at most 105 | 93.979 | uS | tt | 93.979 | 93.979 | met on the schematic |
-| wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 837 |  | tt | 837 | 837 | met on the schematic |
+| after the trim procedure at 27 C and 1.2 V, \|f-3dB - 10 MHz\| / 10 MHz, at every process corner and mismatch sample (transistors) | at most 2 | 1.0472 | % | slow temp=27 vdd=1.2 sample 19 | 0.0171 | 1.0472 | met on the schematic |
+| with the code chosen at 27 C and 1.2 V held, \|f-3dB - 10 MHz\| / 10 MHz across supply and temperature (extracted integrator) | at most 5 | 1.5257 | % | tt temp=85 vdd=1.08 | 0.1045 | 1.5257 | met on the schematic |
+| \|output common mode - vcm\| at 1.08 V, every mismatch sample (extracted integrator) | at most 50 | 20.984 | mV | fast vdd=1.08 sample 18 | 0.077373 | 20.984 | met on the schematic |
+| differential gain at 100 kHz (transistors) | at least -0.5, at most 0.5 | -0.14358 | dB | fast | -0.14358 | -0.085609 | met on the schematic |
+| HD3 for 200 mVpp differential at 1 MHz (extracted integrator) | at most -40 | -53.28 | dBc | slow | -53.28 | -53.28 | met on the schematic |
+| untrimmed differential output offset, sigma from Monte Carlo (transistors) | at most 5 | 3.2764 | mV | slow, sigma of 50 samples | 3.243 | 3.2764 | met on the schematic |
+| \|noise-based offset sigma / fixed-seed Monte Carlo offset sigma - 1\| at each process corner (transistors) | at most 20 | 1.33 | % | slow | 0.24948 | 1.33 | met on the schematic |
+| supply power from a transient after start-up (transistors) | at most 1.2 | 1.0559 | mW | tt | 1.0559 | 1.0559 | met on the schematic |
+| differential output noise integrated from 1 kHz to 10 MHz, from .noise | at most 150 | 134.61 | uVrms | fast | 114.49 | 134.61 | met on the schematic (stretch) |
+| -3 dB corner at the nominal trim code (transistors) | at least 9.5, at most 10.5 | 9.9686 | MHz | tt | 9.9686 | 9.9686 | met on the schematic |
+| transient, nominal trim code: output level of a 1 MHz tone over that of a 40 MHz tone, both 100 mVpp differential at the input (transistors) | at least 18 | 20.944 | dB | fast | 20.944 | 26.338 | met on the schematic |
+| phase margin of each common-mode feedback loop with its real loads, at the lowest and highest trim code | at least 45 | 66.894 | deg | fast | 66.894 | 83.347 | met on the schematic |
+| from vdd reaching 90% of its value, ramped from 0 in 10 us and also held from the zero-current state, until the constant-gm reference carries half its design current | at most 10 | 3.8466 | us | slow | 1.4385 | 3.8466 | met on the schematic |
+| \|model f-3dB / transistor f-3dB - 1\| at the same corner and trim code, the model's gm, C and offset taken from block runs at that corner | at most 3 | 0.0687 | % | fast | 0.0401 | 0.0687 | met on the schematic |
+| after trim at 27 C and 1.2 V, gain at 5 MHz relative to 100 kHz, within 0.25 dB of the Butterworth value of -0.26 dB (transistors) | at least -0.51, at most -0.01 | -0.4087 | dB | slow temp=27 vdd=1.2 sample 25 | -0.4087 | -0.2946 | met on the schematic |
+| \|Q at code 31 / Q at code 0 - 1\| at 27 C and 1.2 V, Q read as the gain where the phase has fallen 90 degrees over the gain at 100 kHz, every process corner and mismatch sample (extracted integrators and V1's bank) | at most 2 | 0.9312 | % | fast temp=27 vdd=1.2 sample 13 | 0.0186 | 0.9312 | met on the schematic |
+| G of the feedback transconductor G2 from its block run in the model's characterisation, within about 10% of its typical design value (162 uS after the noise redesign, 94 uS before it), so that a slip in R_s shows before trim hides it (extracted integrator) | at least 146, at most 179 | 162.33 | uS | tt | 162.33 | 162.33 | met on the schematic |
+| wiring capacitors of the extracted integrator in the netlist that the trim search simulated, so that its figures are the drawn integrator's | at least 1 | 780 |  | tt | 780 | 780 | met on the schematic |
 
-The noise bench splits the output noise power by device group, from each device's noise parts in the same .noise run (the same signoff run, extracted integrators and bank). The loads and tails make 85% of it, so the stretch row is a matter of their current density and of the capacitance.
+The noise bench splits the output noise power by device group, from each device's noise parts in the same .noise run (the same signoff run, extracted integrators and bank). The stretch row is met at every corner, with 15 uVrms to spare at fast.
 
 | Group | tt | slow | fast |
 |---|---|---|---|
-| fixed loads | 40.6% | 42.4% | 39.7% |
-| tails | 29.7% | 28.8% | 30.0% |
-| controlled loads | 14.9% | 13.1% | 16.0% |
-| R_s | 10.6% | 11.2% | 10.1% |
-| input pairs | 3.4% | 3.6% | 3.3% |
-| source resistors of the bench | 0.8% | 0.7% | 0.9% |
-| cascodes, trim banks, cmfb, bias, next stage | under 0.03% | under 0.03% | under 0.03% |
-| flicker parts, over all groups | 4.8% | 4.4% | 5.3% |
-| total (noise_uv) | 185.8 uVrms | 171.4 uVrms | 196.7 uVrms |
+| fixed loads | 40.6% | 41.5% | 40.3% |
+| tails | 22.0% | 21.3% | 22.1% |
+| R_s | 14.9% | 15.4% | 14.3% |
+| controlled loads | 13.9% | 12.6% | 14.8% |
+| input pairs | 6.9% | 7.5% | 6.4% |
+| source resistors of the bench | 1.8% | 1.7% | 1.9% |
+| cascodes, trim banks, cmfb, bias, next stage | under 0.05% | under 0.05% | under 0.05% |
+| flicker parts, over all groups | 7.0% | 6.9% | 7.5% |
+| total (noise_uv) | 125.2 uVrms | 114.5 uVrms | 134.6 uVrms |
 
-The trim bench also prints the bank's range and Q on every die at 27 C and 1.2 V (same run, 30 samples a corner). Code 0 reaches 10.87 to 11.29 MHz at slow and code 31 reaches 8.83 to 9.19 MHz at fast, so the range covers 10 MHz plus 5% at both ends with the samples' spread. Q reads 0.675 to 0.709 over all dies and both codes, and the two codes of one die differ by 0.61% at most (row q_over_code).
+The trim bench also prints the bank's range and Q on every die at 27 C and 1.2 V (same run, 30 samples a corner). Code 0 reaches 10.92 to 11.25 MHz at slow and code 31 reaches 8.45 to 8.71 MHz at fast, so the range covers 10 MHz plus 5% at both ends with the samples' spread. Q reads 0.679 to 0.707 over all dies and both codes, and the two codes of one die differ by 0.93% at most (row q_over_code).
 
-The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS (on commit 174a145 in the work tree, damped_cm 25.8 mV worst at fast): zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches. The drawn bank alone passes `signoff run signoff/trim_bank.toml` with SIGNOFF PASS on the same work tree: zero DRC errors, an LVS match, its row even_steps (largest code step 1.22 to 1.26 mean steps over the corners) and the planted fault mixed_bank_rows, which that row catches.
+The drawn integrator alone passes `signoff run signoff/integrator.toml` with SIGNOFF PASS (on commit 5bd417a, whose cells and layout equal those of e34c2d6, damped_cm 18.0 mV worst at fast): zero DRC errors in the kit's deck, an LVS match against the integrator with its leaf netlists, its own damped-integrator row, and the planted fault swapped_centroid_gate, which LVS catches. The drawn bank alone passes `signoff run signoff/trim_bank.toml` with SIGNOFF PASS on the same commit: zero DRC errors, an LVS match, its row even_steps (largest code step 1.15 to 1.18 mean steps over the corners) and the planted fault mixed_bank_rows, which that row catches at 2.88 to 3.15.
 
 ## Use
 
@@ -72,7 +72,7 @@ After the build, `make` shows the filter working in a few minutes: the AC respon
 
 ## CI time
 
-CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,094 s and the planted faults 188 s on 8 cores, 1,282 s in all (21.4 minutes of wall time, 108 minutes of CPU for the whole signoff process). The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out); that run took 1,005 s and 173 s, so the spec group has grown 9% since, with the drawn second bank extracted in every deck. Use it as the budget: a new bench or configuration states its CPU time here.
+CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,056 s and the planted faults 158 s on 8 cores, 1,214 s in all (20.3 minutes of wall time, 107 minutes of CPU for the whole signoff process). The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out), before the noise redesign; that run took 1,005 s and 173 s, and the same benches on the redesigned filter took 3% longer in all. Use it as the budget: a new bench or configuration states its CPU time here. The crossings' cascode bench, outside CI, takes about 2 CPU seconds a corner.
 
 | Bench | Runs | ngspice CPU (s) | What bounds its length |
 |---|---|---|---|
@@ -98,7 +98,7 @@ Every operating point except the startup bench's starts at gmin stepping (noopit
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, common mode at vcm |
-| outp, outn | output | differential output (node V2, about 2 pF a side), drives the next integrator directly |
+| outp, outn | output | differential output (node V2, about 3.6 pF a side), drives the next integrator directly |
 | vcm | input | common-mode reference, 0.70 V from the chip at every supply |
 | t0 to t4 | input | trim code, CMOS levels at vdd, t4 is the MSB, 31 is the largest capacitance, 12 is nominal |
 | vdd | supply | 1.08 to 1.32 V |
@@ -110,11 +110,11 @@ The corner must be trimmed through the receiver's own next stage with that path'
 
 ![Drawn integrator](doc/integrator_layout.png)
 
-The drawn integrator (made by `make layout`, picture by layout/render.py) is about 192 um by 268 um. The trim bank sits at the bottom with its outputs facing up, and above it the input transconductor, the feedback transconductor (flipped so that their vdd rails meet) and the cmfb. The outp and outn wires run in mirror-image trunks on the two sides of the column. Each input pair is a cross-quad with dummies, the tails are common-centroid, the loads and cascodes interdigitated with dummies, and the bank's binary groups are whole units with p and n columns interleaved inside a ring of dummy units. layout/rules.py measures LU.b and the wide-line spacing on both GDS files in `make check`.
+The drawn integrator (made by `make layout`, picture by layout/render.py) is about 230 um by 324 um. The trim bank sits at the bottom with its outputs facing up, and above it the input transconductor, the feedback transconductor (flipped so that their vdd rails meet) and the cmfb. The outp and outn wires run in mirror-image trunks on the two sides of the column. Each input pair is a cross-quad with dummies, the tails are common-centroid, the loads and cascodes interdigitated with dummies (each cascode in two six-finger segments a side), and the bank's binary groups are whole units with p and n columns interleaved inside a ring of dummy units. layout/rules.py measures LU.b and the wide-line spacing on both GDS files in `make check`.
 
 ![Drawn trim bank](doc/trim_bank_layout.png)
 
-V1's second bank is the same script's cell drawn alone (picture by layout/render.py), about 126 um by 81 um, and V2's bank inside the integrator is the same cell. Each row of the unit array holds one bit, so the bottom-plate tracks of a row belong to the two sides of that bit alone: rows 2 to 8 hold bits 4 4 3 2 3 4 4 about the centre, and the bottom row, next to the small bits' switches, holds bit 1 in the inner columns and bit 0 in an outer one beside a dummy. The collectors of each bit run as a pair, 2.2 um from the next bit's. The bank's own configuration, signoff/trim_bank.toml, checks DRC and LVS of the bank alone and holds its largest code step within 1.5 mean steps (row even_steps, from the differential capacitance at every code, Im(Y) at 10 MHz on the extracted bank), with the planted fault mixed_bank_rows, which puts two bits back in each row.
+V1's second bank is the same script's cell drawn alone (picture by layout/render.py), about 155 um by 99 um, and V2's bank inside the integrator is the same cell. Each row of the unit array holds one bit, so the bottom-plate tracks of a row belong to the two sides of that bit alone: rows 2 to 8 hold bits 4 4 3 2 3 4 4 about the centre, and the bottom row, next to the small bits' switches, holds bit 1 in the inner columns and bit 0 in an outer one beside a dummy. The collectors of each bit run as a pair, 2.2 um from the next bit's. The bank's own configuration, signoff/trim_bank.toml, checks DRC and LVS of the bank alone and holds its largest code step within 1.5 mean steps (row even_steps, from the differential capacitance at every code, Im(Y) at 10 MHz on the extracted bank), with the planted fault mixed_bank_rows, which puts two bits back in each row. C_f is 34.6 um a side, above the 30 um at which the kit's Magic generator quietly clips a MIM, so layout/trim_bank.tcl raises the generator's limit to the layout rules' largest MIM, and LVS compares the drawn size with the schematic's.
 
 ## Files
 
@@ -123,7 +123,7 @@ V1's second bank is the same script's cell drawn alone (picture by layout/render
 | xschem/ | leaf cells and symbols (transconductor, cmfb, bias, trim_bank), drawn by hand. rs_chain.py typed out the 20 R_s segments of the transconductor sheet |
 | spice/ | integrator.spice and biquad.spice, written by hand |
 | layout/ | one Magic Tcl file a block (trim_bank.tcl also writes the bank alone, as V1 carries it), integrator.tcl that places and wires them, the resistor blocking step, the rule check and the picture script |
-| benches/ | one ngspice deck a bench, the shared fixture and headroom report, noise_groups.tcl (the noise bench's split by device group), the integrator's own bench, the bank's own bench with bank_steps.tcl (its steps from the capacitance at every code), and the crossing runs |
+| benches/ | one ngspice deck a bench, the shared fixture and headroom report, noise_groups.tcl (the noise bench's split by device group), the integrator's own bench, the bank's own bench with bank_steps.tcl (its steps from the capacitance at every code), and the crossing runs with the cascode bench, which reads the input cascodes' Vdsat on the schematic |
 | trim/ | trim.tcl, the tester trim search and its ngspice measurement |
 | mismatch/ | the noise-based mismatch analysis, a package of one namespace: mismatch.tcl (command line, loads the parts), netlist.tcl, devices.tcl (matches the extracted integrator's devices to its schematic), wrapper.tcl, spice.tcl, estimate.tcl, signs.tcl, montecarlo.tcl |
 | model/ | biquad.sv, the real-number model; characterize.tcl, its parameters from block runs; bench.tcl, the model bench; corner_tb.sv, hd3_tb.sv and response_tb.sv, its Icarus benches; records.tcl, the long records |

@@ -3,10 +3,10 @@
 The CI corners put slow process with low supply and cold, and fast process with high supply and hot. These runs cover the other combinations that the specification's ranges allow. Each block's shortest bench was run once, without mismatch, at five crossing corners, with both integrators, the next stage and V1's second bank extracted from the drawn layout, and the bias cell from its schematic. Every figure below comes from one command:
 
 ```
-make crossings        # bash benches/crossings.sh, on commit 174a145
+make crossings        # bash benches/crossings.sh, on commit 8f56457
 ```
 
-It runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` for the benches ac (transconductor), stability (cmfb), startup (bias), cm and trim (trim bank), and keeps each log in build/crossings. benches/crossings.toml adds the crossing corners to the filter's configuration.
+It runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` for the benches ac (transconductor), stability (cmfb), startup (bias), cm and trim (trim bank), and then the cascode bench with `--schematic`, which reads the input cascodes' Vdsat from the schematic integrator, since the extracted one keeps no device names. Each log is kept in build/crossings. benches/crossings.toml adds the crossing corners and the cascode bench to the filter's configuration.
 
 | Corner | Process | Passives | Supply | Temperature |
 |---|---|---|---|---|
@@ -20,16 +20,30 @@ It runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` f
 
 | Corner | Passband gain (dB) | f-3dB, code 12 (MHz) | Loop margin (deg) | Start-up (us) | Common mode at 1.08 V (mV) | Trim error (%) | Held error, worst (%) | Code | Q, codes 0 and 31 | Q difference (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | -0.32 | 11.77 | 68.2 | 4.34 | 22.9 | 0.00 | 1.88 | 24 | 0.698, 0.694 | 0.52 |
-| ff_cold_high | +0.02 | 12.03 | 63.1 | 2.24 | 7.8 | 0.00 | 1.88 | 24 | 0.698, 0.694 | 0.52 |
-| ss_cold_high | +0.04 | 8.77 | 66.9 | 3.13 | 14.2 | 0.47 | 1.00 | 5 | 0.683, 0.687 | 0.51 |
-| ss_bcs | -0.09 | 11.74 | 64.2 | 4.78 | 15.2 | 0.80 | 2.33 | 24 | 0.698, 0.695 | 0.47 |
-| ff_wcs | -0.14 | 8.82 | 70.6 | 3.09 | 24.3 | 0.57 | 2.47 | 6 | 0.683, 0.686 | 0.50 |
+| ff_hot_low | -0.37 | 11.54 | 71.8 | 4.11 | 16.6 | 0.78 | 0.75 | 21 | 0.699, 0.692 | 0.93 |
+| ff_cold_high | -0.02 | 11.74 | 63.6 | 1.85 | 2.2 | 0.78 | 0.92 | 21 | 0.699, 0.692 | 0.93 |
+| ss_cold_high | +0.01 | 8.67 | 68.2 | 2.27 | 16.2 | 0.26 | 0.31 | 5 | 0.689, 0.688 | 0.07 |
+| ss_bcs | -0.11 | 11.79 | 67.3 | 4.02 | 15.5 | 0.13 | 1.64 | 23 | 0.697, 0.692 | 0.74 |
+| ff_wcs | -0.13 | 8.51 | 71.2 | 2.82 | 15.4 | 0.37 | 0.58 | 4 | 0.688, 0.687 | 0.15 |
 
-Every row that applies at these corners is met. The f-3dB column is the untrimmed corner at code 12, which the function_typical row judges at tt alone, so the sim's line "function_typical missed" at each crossing is no failure of the filter. The trim bench trims at 27 C and 1.2 V of the corner's process and passives and then holds the code at 1.08 and 1.32 V and -20 and 85 C, so ff_hot_low and ff_cold_high, which share process and passives, give the same trim figures. No code saturated. The bank's range at 27 C and 1.2 V reaches 15.01 to 15.13 MHz at code 0 with bcs passives and 6.58 to 6.64 MHz at code 31 with wcs.
+Every row that applies at these corners is met. The f-3dB column is the untrimmed corner at code 12, which the function_typical row judges at tt alone, so the sim's line "function_typical missed" at each crossing is no failure of the filter. The trim bench trims at 27 C and 1.2 V of the corner's process and passives and then holds the code at the crossing's own supply and temperature, so ff_hot_low and ff_cold_high, which share process and passives, choose the same code and differ only in the held error. No code saturated. The bank's range at 27 C and 1.2 V reaches 15.09 to 15.43 MHz at code 0 with bcs passives and 6.25 to 6.38 MHz at code 31 with wcs.
+
+## Headroom
+
+Each figure is the least over the four transconductors, the two cmfbs or the reference, read by the headroom print of the ac bench on the extracted filter. The cascode's Vdsat comes from the cascode bench on the schematic at the same crossing, and its margin is the extracted Vds less that Vdsat.
+
+| Corner | Tail Vds | Pair Vds | Cascode Vds | Cascode Vdsat | Cascode margin | Load Vsd | MQ Vsd | cmfb pair Vds | Reference cascode Vds, margin |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 322 | 132 | 212 | 142 | 70 | 397 | 379 | 203 | 264, 112 |
+| ff_cold_high | 296 | 111 | 288 | 101 | 187 | 622 | 635 | 476 | 523, 419 |
+| ss_cold_high | 216 | 118 | 366 | 97 | 270 | 602 | 622 | 458 | 401, 300 |
+| ss_bcs | 207 | 121 | 372 | 98 | 275 | 363 | 381 | 220 | 131, 24 |
+| ff_wcs | 337 | 127 | 205 | 140 | 65 | 635 | 623 | 445 | 557, 413 |
+
+All figures are in mV. The input cascode keeps at least its Vdsat plus 65 mV at every crossing. At the fast CI corner the cascode bench reads 74 mV of margin.
 
 ## Margins that are thin
 
-- The cascode's Vds falls to 115 mV at ff_wcs and 126 mV at ff_hot_low (cascode_vds_mv of the headroom print), under the Vdsat of about 166 mV that the design review read at ff and 85 C. The gain and the held corner stay met there, but this is where the node's conductance rises first (the design review's case H1).
-- The output common mode is 22.9 to 24.3 mV off vcm at ff and 85 C without mismatch, under the 50 mV row but near the 30 mV design budget (case H3).
-- The reference cascode keeps 97 mV over its Vdsat at ss_bcs (bias_cascode_headroom_mv), the least of all corners.
+- The input pair runs near or under its own Vdsat at ff: at ff_hot_low its Vds is 132 mV against a Vdsat of about 157 mV on the schematic. The cascode's replica gives the pair more Vds when cold, where HD3 is judged (-53.3 dBc at slow), and less when hot, where the cascode needs the room. The short pair's low output resistance then sets most of the node's conductance, which holds Q near 0.69 (design failures, "Q at 0.65 without the cascode's excess phase").
+- The reference cascode MNC keeps 24 mV over its Vdsat at ss_bcs, and MN2 about 24 mV over its own at ff, 85 C and 1.08 V (operating points of the schematic filter). The tails' extra overdrive raised vbn, and the reference's K = 2 and MN2's lowered drain share what is left between the two.
+- The output common mode sits 15 to 17 mV off vcm at the crossings without mismatch, inside the 30 mV design budget. The tails run at a lower Vds than MN1 and carry 1 to 6% less than their ratio, which is what moves it between corners.

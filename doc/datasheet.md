@@ -54,7 +54,7 @@ with f each transconductor's tail-limited large-signal curve and g(V) the node's
 The tester procedure is trim/trim.tcl (`trim::search_code`). It runs at 27 C and 1.2 V:
 
 1. Set the code to 12 and measure the -3 dB corner.
-2. Compute the code that brings the corner to 10 MHz from the bank's design values (fixed 0.85 pF, unit 36.2 fF, node 0.796 pF a side; the unit is the drawn bank's mean step, which its bottom-plate wiring keeps under the MIM's 40.5 fF), and clamp it to 0..31.
+2. Compute the code that brings the corner to 10 MHz from the bank's design values (fixed 1.80 pF, unit 68.4 fF, node 1.03 pF a side; the unit is the drawn bank's mean step, which its bottom-plate wiring keeps under the MIM's 74 fF), and clamp it to 0..31.
 3. Measure at that code. While the error is more than half a code step and one step towards the target improves it, take that step and measure again.
 4. Keep the best code, and flag it as saturated if the search stopped at code 0 or 31 still outside half a step. Write the code to the chip's register file.
 5. Verify: the last measurement at the chosen code is the trimmed corner, and it is reported with the code.
@@ -63,48 +63,48 @@ The corner must be read through the receiver's own next stage, with that path's 
 
 ## Performance
 
-Every figure below is from `signoff run signoff/biquad.toml` on commit 174a145 in the work tree (SIGNOFF PASS, 17 of 17 rows and 3 of 3 planted faults, 21 minutes), except damped_cm and even_steps, which are from `signoff run signoff/integrator.toml` and `signoff run signoff/trim_bank.toml` on the same work tree (SIGNOFF PASS, each with DRC, LVS, its own row and its planted fault). The Netlist column says what was simulated. "Extracted" means the filter with both integrators, the next stage's integrator and V1's second trim bank extracted from the drawn layout (837 wiring capacitors in each integrator, capacitance only), and the bias cell from its schematic with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because the bias cell stays schematic. "Model" means the real-number model with the parameters characterised at that corner.
+Every figure below is from `signoff run signoff/biquad.toml` on commit e34c2d6 in the work tree (SIGNOFF PASS, 17 of 17 rows and 3 of 3 planted faults, 20 minutes), except damped_cm and even_steps, which are from `signoff run signoff/integrator.toml` and `signoff run signoff/trim_bank.toml` on commit 5bd417a, whose cells and layout equal e34c2d6's (SIGNOFF PASS, each with DRC, LVS, its own row and its planted fault). The Netlist column says what was simulated. "Extracted" means the filter with both integrators, the next stage's integrator and V1's second trim bank extracted from the drawn layout (780 wiring capacitors in each integrator, capacitance only), and the bias cell from its schematic with estimated wire loads; signoff's own table prints "met on the schematic" for these rows because the bias cell stays schematic. "Model" means the real-number model with the parameters characterised at that corner.
 
 Corners: tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C), vcm 0.70 V. Rows with mismatch use fixed-seed samples: 30 for the trim, shape and common-mode rows, 50 for the offset and 100 for the mismatch tool's Monte Carlo.
 
 | Row | Limit | Result | Worst case | Netlist |
 |---|---|---|---|---|
-| trim_accuracy: after the trim procedure, \|f-3dB - 10 MHz\| / 10 MHz | at most 2% | 0.02 to 0.95% | tt, sample 1 | extracted |
-| held_accuracy: trimmed code held over 1.08 to 1.32 V and -20 to 85 C | at most 5% | 0.14 to 1.88% | fast, 85 C, 1.08 V | extracted |
-| cm_low_supply: \|output common mode - vcm\| at 1.08 V | at most 50 mV | 0.2 to 31.3 mV | fast, sample 24 | extracted |
-| passband_gain: gain at 100 kHz | -0.5 to 0.5 dB | -0.14 to -0.03 dB | fast | extracted |
-| linearity: HD3, 200 mVpp differential at 1 MHz | at most -40 dBc | -54.1 dBc | slow | extracted |
-| offset_sigma: untrimmed output offset, Monte Carlo sigma | at most 5 mV | 2.82 to 2.92 mV | fast | extracted |
-| nbma_agreement: noise-based offset sigma against Monte Carlo | at most 20% | 1.2 to 2.0% | slow | extracted |
-| power: supply power after start-up, tt | at most 1.2 mW | 0.66 mW | tt | extracted |
-| noise (stretch): output noise 1 kHz to 10 MHz, from .noise | at most 150 uVrms | 171 to 197 uVrms, missed | fast | extracted |
-| function_typical: -3 dB corner at code 12, tt | 9.5 to 10.5 MHz | 10.20 MHz | tt | extracted |
-| function_corners: 1 MHz tone over the strongest other output component (the 40 MHz tone), code 12 | at least 18 dB | 20.7 to 26.0 dB | fast | extracted |
-| cmfb_stability: phase margin of each common-mode loop, codes 0 and 31 | at least 45 deg | 65.3 to 83.8 deg | fast | extracted |
-| bias_startup: start-up delay of the reference | at most 10 us | 0.9 to 4.8 us | slow | extracted (bias schematic) |
-| model_agreement: model f-3dB against the transistors', code 12 | at most 3% | 0.49 to 0.63% | fast | model against extracted |
-| butterworth_shape: gain at 5 MHz after trim | -0.51 to -0.01 dB | -0.40 to -0.26 dB | slow, sample 28 | extracted |
-| q_over_code: Q at code 31 against code 0 at 27 C and 1.2 V | at most 2% | 0.00 to 0.60% | slow, sample 3 | extracted |
-| feedback_transconductance: G2 from its block run, tt | 85 to 105 uS | 94.0 uS | tt | extracted |
-| integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 837 | tt | extracted |
-| damped_cm: damped integrator's output common mode at 1.08 V | at most 30 mV | 6.2 to 25.8 mV | fast | extracted |
-| even_steps: largest code step of the bank alone over its mean step | at most 1.5 | 1.22 to 1.26 | fast | extracted bank |
+| trim_accuracy: after the trim procedure, \|f-3dB - 10 MHz\| / 10 MHz | at most 2% | 0.02 to 1.05% | slow, sample 19 | extracted |
+| held_accuracy: trimmed code held over 1.08 to 1.32 V and -20 to 85 C | at most 5% | 0.10 to 1.53% | tt, 85 C, 1.08 V | extracted |
+| cm_low_supply: \|output common mode - vcm\| at 1.08 V | at most 50 mV | 0.1 to 21.0 mV | fast, sample 18 | extracted |
+| passband_gain: gain at 100 kHz | -0.5 to 0.5 dB | -0.14 to -0.09 dB | fast | extracted |
+| linearity: HD3, 200 mVpp differential at 1 MHz | at most -40 dBc | -53.3 dBc | slow | extracted |
+| offset_sigma: untrimmed output offset, Monte Carlo sigma | at most 5 mV | 3.24 to 3.28 mV | slow | extracted |
+| nbma_agreement: noise-based offset sigma against Monte Carlo | at most 20% | 0.2 to 1.3% | slow | extracted |
+| power: supply power after start-up, tt | at most 1.2 mW | 1.06 mW | tt | extracted |
+| noise (stretch): output noise 1 kHz to 10 MHz, from .noise | at most 150 uVrms | 114.5 to 134.6 uVrms | fast | extracted |
+| function_typical: -3 dB corner at code 12, tt | 9.5 to 10.5 MHz | 9.97 MHz | tt | extracted |
+| function_corners: 1 MHz tone over the strongest other output component (the 40 MHz tone), code 12 | at least 18 dB | 20.9 to 26.3 dB | fast | extracted |
+| cmfb_stability: phase margin of each common-mode loop, codes 0 and 31 | at least 45 deg | 66.9 to 83.3 deg | fast | extracted |
+| bias_startup: start-up delay of the reference | at most 10 us | 1.4 to 3.8 us | slow | extracted (bias schematic) |
+| model_agreement: model f-3dB against the transistors', code 12 | at most 3% | 0.04 to 0.07% | fast | model against extracted |
+| butterworth_shape: gain at 5 MHz after trim | -0.51 to -0.01 dB | -0.41 to -0.29 dB | slow, sample 25 | extracted |
+| q_over_code: Q at code 31 against code 0 at 27 C and 1.2 V | at most 2% | 0.02 to 0.93% | fast, sample 13 | extracted |
+| feedback_transconductance: G2 from its block run, tt | 146 to 179 uS | 162.3 uS | tt | extracted |
+| integrator_extracted: wiring capacitors in the simulated integrator | at least 1 | 780 | tt | extracted |
+| damped_cm: damped integrator's output common mode at 1.08 V | at most 30 mV | 1.4 to 18.0 mV | fast | extracted |
+| even_steps: largest code step of the bank alone over its mean step | at most 1.5 | 1.15 to 1.18 | fast | extracted bank |
 
-The noise row is a stretch goal of the specification and gates nothing. The noise bench splits the output noise power by device group from each device's noise parts in the same run. At tt the fixed loads give 40.6%, the tails 29.7%, the controlled loads 14.9%, R_s 10.6%, the input pairs 3.4% and the bench's source resistors 0.8%, and the flicker parts of all devices together 4.8% (slow and fast within 2 points of these). Reaching 150 uVrms would take more capacitance and more current density in the loads and tails.
+The noise row is a stretch goal of the specification and gates nothing, and it is met at every corner. The noise bench splits the output noise power by device group from each device's noise parts in the same run. At tt the fixed loads give 40.6%, the tails 22.0%, R_s 14.9%, the controlled loads 13.9%, the input pairs 6.9% and the bench's source resistors 1.8%, and the flicker parts of all devices together 7.0% (slow and fast within 2 points of these). The currents are about 1.6 times and G and C about 1.8 times those of the first design, and the tails and fixed loads run at more overdrive, which took the noise from 171 to 197 uVrms down to 114 to 135 uVrms for 1.06 mW at tt.
 
-Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting, so the filter oscillates near 6 MHz) fails function_corners (-20.6 to -13.1 dB); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.42 MHz); the same patch moves the model's characterised G2 from 94.0 to 149.1 uS and fails feedback_transconductance, while the model still follows the transistors (16.27 against 16.43 MHz, 1.0%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration, and mixed_bank_rows (two bits in each row of the bank) fails even_steps in the bank's configuration.
+Planted faults, each caught in that run: uncrossed_damping (GQ wired non-inverting, so the filter oscillates) fails function_corners (-23.2 to -20.8 dB); half_degeneration (R_s drawn with 10 segments instead of 20, in the sheet and in the layout) fails function_typical (16.19 MHz); the same patch moves the model's characterised G2 from 162.3 to 260.8 uS and fails feedback_transconductance, while the model still follows the transistors (16.02 against 16.21 MHz, 1.2%). swapped_centroid_gate (a cross-quad gate swapped in the layout) fails LVS in the integrator's configuration, and mixed_bank_rows (two bits in each row of the bank, on tracks at minimum pitch) fails even_steps in the bank's configuration (2.88 to 3.15).
 
 ## Trim bank
 
-Each node carries one bank: a fixed 0.85 pF and 31 units of 40.5 fF a side in binary groups, each group's bottom plates switched to vss by an NMOS sized 0.5 um a unit. V1 carries a second bank and the 756 fF Q capacitor, so that C1 stays twice C2 at every code. Drawn, a unit that is switched off keeps about 4 fF of bottom-plate wiring, so a code step is about 36 fF a side (the bank's mean differential step is 18.1 fF at tt, 20.1 fF at slow and 16.2 fF at fast, bank bench of the trim bank's configuration). Each row of the unit array holds one bit, so the steps stay in proportion to the units: the largest step is 1.22 to 1.26 mean steps.
+Each node carries one bank: a fixed 1.80 pF and 31 units of 74 fF a side in binary groups, each group's bottom plates switched to vss by an NMOS sized 0.5 um a unit. V1 carries a second bank and the 0.98 pF Q capacitor, which is set where Q is the same at codes 0 and 31. Drawn, a unit that is switched off keeps about 6 fF of bottom-plate wiring, so a code step is about 68 fF a side (the bank's mean differential step is 34.2 fF at tt, 37.8 fF at slow and 30.6 fF at fast, bank bench of the trim bank's configuration). Each row of the unit array holds one bit, so the steps stay in proportion to the units: the largest step is 1.15 to 1.18 mean steps.
 
 In the run named under Performance, at 27 C and 1.2 V over 30 samples a corner:
 
 | Corner | Code 0 | Code 31 | Chosen codes | Q at codes 0 and 31 | Worst Q difference |
 |---|---|---|---|---|---|
-| tt | 12.55 to 13.04 MHz | 7.46 to 7.75 MHz | 11 to 14 | 0.682 to 0.702 | 0.13% |
-| slow | 10.87 to 11.29 MHz | 6.39 to 6.63 MHz | 4 to 6 | 0.675 to 0.699 | 0.60% |
-| fast | 14.65 to 15.23 MHz | 8.83 to 9.19 MHz | 22 to 24 | 0.688 to 0.709 | 0.53% |
+| tt | 12.50 to 12.88 MHz | 7.14 to 7.36 MHz | 10 to 12 | 0.680 to 0.700 | 0.47% |
+| slow | 10.92 to 11.25 MHz | 6.18 to 6.37 MHz | 4 to 5 | 0.679 to 0.696 | 0.09% |
+| fast | 14.62 to 15.07 MHz | 8.45 to 8.71 MHz | 20 to 21 | 0.682 to 0.707 | 0.93% |
 
 Code 0 at slow and code 31 at fast both reach 5% beyond 10 MHz on every sample, and no code saturated.
 
@@ -131,23 +131,23 @@ From the model bench (model/bench.tcl) in the signoff run named under Performanc
 
 | Corner | Model f-3dB | Transistor f-3dB | Agreement | Halved step moves the corner by | G1, G2 | Input offset sigma |
 |---|---|---|---|---|---|---|
-| tt | 10.269 MHz | 10.207 MHz | 0.60% | 0.007% | 96.5, 94.0 uS | 2.99 mV |
-| slow | 8.709 MHz | 8.667 MHz | 0.49% | 0.005% | 88.7, 86.4 uS | 2.89 mV |
-| fast | 12.053 MHz | 11.978 MHz | 0.63% | 0.009% | 105.0, 102.1 uS | 3.04 mV |
+| tt | 9.975 MHz | 9.981 MHz | 0.06% | 0.007% | 166.0, 162.3 uS | 2.96 mV |
+| slow | 8.558 MHz | 8.561 MHz | 0.04% | 0.005% | 154.5, 151.2 uS | 2.92 mV |
+| fast | 11.798 MHz | 11.806 MHz | 0.07% | 0.009% | 180.1, 176.1 uS | 3.00 mV |
 
-The model reads 0.5 to 0.6% high at every corner. Its C(n) is a straight line fitted through codes 0, 1, 16 and 31, and code 12 need not lie on it: the drawn bank's two small bits, in the array's bottom row, step about 5% less a unit than the others (bank bench at tt). At codes 0 and 31 the two differ by only 0.31% and 0.34% at tt (Long records, below).
+The model reads within 0.07% of the transistors at every corner. An earlier sizing, whose cascode put a pole near 110 MHz on the pair's drains, read 2.3% apart, because the model's blocks carry no excess phase (design failures, "Cascode pole at 1 um"). The model's C(n) is a straight line fitted through codes 0, 1, 16 and 31.
 
 ## Long records on the model
 
-`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on commit b44a1c1, whose cells, decks and model equal those of the run named under Performance. Model figures, code 12, 1 MHz:
+`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on commit 8f56457, whose cells, decks and model equal those of the run named under Performance. Model figures, code 12, 1 MHz:
 
 | Input (mVpp differential) | 100 | 200 | 300 | 400 |
 |---|---|---|---|---|
-| HD3 at tt (dBc) | -72.0 | -59.2 | -51.0 | -44.7 |
-| HD3 at slow (dBc) | -69.1 | -56.1 | -47.6 | -41.0 |
-| HD3 at fast (dBc) | -70.1 | -57.8 | -50.2 | -44.4 |
+| HD3 at tt (dBc) | -69.4 | -56.8 | -48.8 | -42.6 |
+| HD3 at slow (dBc) | -67.6 | -54.9 | -46.7 | -40.4 |
+| HD3 at fast (dBc) | -71.2 | -58.7 | -50.9 | -45.0 |
 
-At 200 mVpp and slow the model reads -56.1 dBc against the extracted filter's -54.1 dBc (the linearity row), 2.05 dB cleaner, just beyond the 2 dB within which the Model records call the two alike, and they say so: use the model's distortion as a guide, and the linearity row as the figure. The same records give the model's corner at every code: at tt it runs from 12.98 MHz at code 0 to 7.72 MHz at code 31, where the trim bench of the same run read 12.94 and 7.69 MHz on the transistors (0.31% and 0.34% apart, against 0.60% at code 12).
+At 200 mVpp and slow the model reads -54.9 dBc against the extracted filter's -53.3 dBc (the linearity row), 1.6 dB cleaner, within the 2 dB in which the Model records call the two alike. The same records give the model's corner at every code: at tt it runs from 12.83 MHz at code 0 to 7.37 MHz at code 31, where the trim bench on the nominal die read 12.90 and 7.37 MHz on the transistors (`signoff sim signoff/biquad.toml trim --samples 0` on the same design, 0.53% and 0.00% apart).
 
 ## Plots
 
@@ -167,15 +167,15 @@ The code chosen at 27 C and 1.2 V, held at 1.08 and 1.32 V and -20 and 85 C, aga
 
 ![Output offset](plot_offset.png)
 
-Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). Each row of the ranking is one device of the schematic, named by its instance in the filter and its name on the sheet (xint1.xgma M1 is the input device M1 of integrator 1's input transconductor G1). A row sums the variance of every finger that the layout draws for its device and gives their count. Devices that connect to the same nets, such as the loads of G1 and G2 on V1, cannot be told apart and share one row. In the run named under Performance the tails MT1 and MT2 of integrator 1's two transconductors lead with 12.5 to 12.7% of the output variance each, then its input devices M1 and M2 with 10.9 to 11.5% each; the controlled and fixed loads follow with under 1.4% a row.
+Untrimmed output offset of the 50 Monte Carlo samples at each corner, with the top of the noise-based mismatch ranking at tt (extracted). Each row of the ranking is one device of the schematic, named by its instance in the filter and its name on the sheet (xint1.xgma M1 is the input device M1 of integrator 1's input transconductor G1). A row sums the variance of every finger that the layout draws for its device and gives their count. Devices that connect to the same nets, such as the loads of G1 and G2 on V1, cannot be told apart and share one row. In the run named under Performance the input devices M1 and M2 of integrator 1's two transconductors lead with 21.2 to 22.2% of the output variance each, since the pair is 40 um by 0.2 um for the cascode's headroom, then the tails MT1 and MT2 with 2.6 to 2.7% each; the controlled and fixed loads follow with under 0.7% a row.
 
 ![Drawn integrator](integrator_layout.png)
 
-The drawn integrator, about 192 um by 268 um (made by `make layout`, picture by layout/render.py).
+The drawn integrator, about 230 um by 324 um (made by `make layout`, picture by layout/render.py).
 
 ## Known limits
 
-- Output noise is 171 to 197 uVrms against the 150 uVrms stretch goal (above).
-- Q sits at about 0.69 rather than 0.707, because the nodes' own conductance adds damping to GQ's (the Q capacitor is set where Q is the same at codes 0 and 31). The gain at 5 MHz after trim reads -0.40 dB worst against the -0.51 dB limit of butterworth_shape.
-- At ff, 85 C, 1.08 V the input cascode keeps 115 to 126 mV of Vds, under its Vdsat, and the output common mode sits 23 to 24 mV off vcm without mismatch. Every row is still met there (Crossings, Figures).
-- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 2.05 dB cleaner than the filter's at slow.
+- Q sits at about 0.69 rather than 0.707, because the nodes' own conductance adds damping to GQ's (the Q capacitor is set where Q is the same at codes 0 and 31). The short input pair's low output resistance sets most of that conductance. The gain at 5 MHz after trim reads -0.41 dB worst against the -0.51 dB limit of butterworth_shape.
+- The input cascode keeps its Vdsat plus 65 mV at every crossing, but the input pair runs up to 25 mV under its own Vdsat at ff and 85 C, and the reference cascode keeps 24 mV over its Vdsat at ss with bcs passives and 1.08 V. Every row is still met there (Crossings, Headroom).
+- The offset sigma is 3.24 to 3.28 mV against the 5 mV row, up from 2.8 to 2.9 mV before the noise redesign, because the input pair is 8 um2 where it was 15 um2.
+- The model has no noise, no common-mode dynamics and no supply or temperature dependence of its own, and its HD3 at 200 mVpp is 1.6 dB cleaner than the filter's at slow.
