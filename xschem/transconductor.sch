@@ -15,7 +15,8 @@ T {MC1, MC2 controlled loads, 0.38 of the cmfb diode,
 the share that tails less fixed loads and MQ leave} -1260 -500 0 0 0.2 0.2 {}
 T {MK1, MK2 cascodes lift the node resistance.
 A low density keeps Vdsat near 140 mV at ff, and
-L 0.5 um keeps their pole near 1 GHz} -1260 -450 0 0 0.2 0.2 {}
+L 0.5 um keeps their gate on the pair's drains
+four times smaller than at 1 um, for phase} -1260 -450 0 0 0.2 0.2 {}
 T {M1, M2 input pair, gm about 1.5 mS.
 L 0.2 um raises Vth and so Vgs, which gives the cascode
 its headroom above the pair. 8 um2 for offset} -1260 -340 0 0 0.2 0.2 {}

@@ -135,7 +135,7 @@ From the model bench (model/bench.tcl) in the signoff run named under Performanc
 | slow | 8.558 MHz | 8.561 MHz | 0.04% | 0.005% | 154.5, 151.2 uS | 2.92 mV |
 | fast | 11.798 MHz | 11.806 MHz | 0.07% | 0.009% | 180.1, 176.1 uS | 3.00 mV |
 
-The model reads within 0.07% of the transistors at every corner. An earlier sizing, whose cascode put a pole near 110 MHz on the pair's drains, read 2.3% apart, because the model's blocks carry no excess phase (design failures, "Cascode pole at 1 um"). The model's C(n) is a straight line fitted through codes 0, 1, 16 and 31.
+The model reads within 0.07% of the transistors at every corner. An earlier sizing, whose 1 um cascode put, by hand estimate, a pole near 110 MHz on the pair's drains, read 2.3% apart, because the model's blocks carry no excess phase (design failures, "Cascode pole at 1 um"). The model's C(n) is a straight line fitted through codes 0, 1, 16 and 31.
 
 ## Long records on the model
 

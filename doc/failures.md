@@ -137,7 +137,7 @@ A 40 um pair (8 um2) brings the offset sigma to about 3.1 mV, but its Vgs is 35 
 
 ## Cascode pole at 1 um
 
-With the cascode at 288 um x 1 um, so that its replica's threshold step could be taken against a 1 um device, the model read the corner 2.3% under the extracted filter's at tt (model bench: 9.96 against 10.20 MHz), where it had agreed within 0.7%, and Q at code 0 read 0.72. The cascode's 1.4 pF or so of gate on the pair's drain made a pole near 110 MHz, about 3 degrees of excess phase at 10 MHz in each transconductor, which raises Q and which the model's one-pole blocks do not carry. The cascode is now 144 um x 0.5 um at the same density, its replica MD 3.78 um x 0.25 um, whose threshold step is about 70 mV, and RQ 31 um. The model then agrees within 0.07% at all three corners (model bench, extracted integrators).
+With the cascode at 288 um x 1 um, so that its replica's threshold step could be taken against a 1 um device, the model read the corner 2.3% under the extracted filter's at tt (model bench: 9.96 against 10.20 MHz), where it had agreed within 0.7%, and Q at code 0 read 0.72. By hand estimate the cascode's gate, about 1.4 pF on the pair's drain, made a pole near 110 MHz and about 3 degrees of excess phase at 10 MHz in each transconductor, which raises Q and which the model's one-pole blocks do not carry; the pole was not simulated on its own, but shortening the cascode took both the model's error and the extra Q away. The cascode is now 144 um x 0.5 um at the same density, its replica MD 3.78 um x 0.25 um, whose threshold step is about 70 mV, and RQ 31 um. The model then agrees within 0.07% at all three corners (model bench, extracted integrators).
 
 ## Q at 0.65 without the cascode's excess phase
 
