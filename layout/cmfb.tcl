@@ -11,7 +11,7 @@ namespace eval layout::cmfb {
     variable tail_w 4.0       ;# unit finger shared by every NMOS on vbn
     variable tail_l 4.0
     variable tail_fingers 10
-    variable diode_w 19.2     ;# a controlled load is 0.375 of the diode
+    variable diode_w 19.2     ;# a controlled load is 0.38 of the diode
     variable diode_l 2.0      ;# same L as the controlled loads
     variable diode_fingers 4
 

@@ -13,7 +13,7 @@ T {MNC cascode holds MN2's
 drain near MN1's, so the current
 barely moves with the supply} 80 -235 0 0 0.2 0.2 {}
 T {MN2 K = 2. A smaller K than 4 takes
-30 mV off RB's drop, which MNC and MN2
+about 40 mV off RB's drop, which MNC and MN2
 share at 1.08 V} 110 -130 0 0 0.2 0.2 {}
 T {RB 2.2 kOhm sets the reference,
 about 21 uA at tt} 110 -40 0 0 0.2 0.2 {}
@@ -25,7 +25,7 @@ T {MDB2 two vbn unit fingers at one unit's
 current, so MN2's drain sits about 50 mV
 under vbn and MNC keeps its Vdsat at ss, cold} 480 -145 0 0 0.2 0.2 {}
 T {MS1 start-up pull-up, 0.8 to 1.4 uA, so
-vbn's 3,300 um2 of gate starts within 5 us} 880 -400 0 0 0.2 0.2 {}
+vbn's 3,500 um2 of gate starts within 5 us} 880 -400 0 0 0.2 0.2 {}
 T {MS2 pulls st low once vbn is up,
 so MS3 and MS4 turn off} 480 10 0 0 0.2 0.2 {}
 T {MS3 kicks vbp current

@@ -10,7 +10,7 @@ with the R_s segments 0.93 um wide. Their 3% more G offsets the node's residual 
 passband gain stays near 0 dB} -1300 -730 0 0 0.2 0.2 {}
 T {MF1, MF2 fixed loads, 15 vbp unit fingers each.
 The 9 um x 4 um unit runs at gm/Id about 8.7,
-three quarters of a weak-inversion load, for noise} -1260 -700 0 0 0.2 0.2 {}
+0.78 of the first design's, for noise} -1260 -700 0 0 0.2 0.2 {}
 T {MC1, MC2 controlled loads, 0.38 of the cmfb diode,
 the share that tails less fixed loads and MQ leave} -1260 -500 0 0 0.2 0.2 {}
 T {MK1, MK2 cascodes lift the node resistance.
