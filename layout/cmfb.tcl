@@ -171,9 +171,7 @@ proc layout::cmfb::draw {} {
         # Tie the n-well beside the dummy up to the upper tap strip
         # The upper strip alone is more than 20 um from the diodes' lower ends (LU.a).
         set x [expr {$side * ($x_diode + $diode_half + $gap + 2.0 * [half 1 $diode_l] + 1.0)}]
-        rect nsd [expr {$x - 0.22}] [expr {$y_bottom - 0.07}] [expr {$x + 0.22}] [expr {$top - 1.0}]
-        rect nsc [expr {$x - 0.15}] $y_bottom [expr {$x + 0.15}] [expr {$top - 1.0}]
-        rect metal1 [expr {$x - 0.2}] [expr {$y_bottom - 0.05}] [expr {$x + 0.2}] [expr {$top - 2.0}]
+        tap_column n $x $y_bottom [expr {$top - 1.0}]
     }
     set x_bar [expr {$x_diode - $diode_half + 0.15}]
     track $y_bar [expr {$x_da - 0.2}] [expr {-$x_bar}]

@@ -26,7 +26,7 @@ namespace eval layout::transconductor {
     variable rs_segments 20   ;# short segments for their contact slope
     variable rs_pitch 2.1     ;# keeps the EXTBlock of neighbours 0.31 um apart
     variable rq_w 0.8
-    variable rq_l 31        ;# lifts MD's source about 50 mV above sm
+    variable rq_l 31.0        ;# lifts MD's source about 50 mV above sm
 
     # Floorplan
     # The rows stack from the vss rail up, and the tail row or the load row
