@@ -72,7 +72,7 @@ After the build, `make` shows the filter working in a few minutes: the AC respon
 
 ## CI time
 
-CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,056 s and the planted faults 158 s on 8 cores, 1,214 s in all (20.3 minutes of wall time, 107 minutes of CPU for the whole signoff process). The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out), before the noise redesign; that run took 1,005 s and 173 s, and the same benches on the redesigned filter took 3% longer in all. Use it as the budget: a new bench or configuration states its CPU time here. The crossings' cascode bench, outside CI, takes about 2 CPU seconds a corner.
+CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,056 s and the planted faults 158 s on 8 cores, 1,214 s in all (20.3 minutes of wall time, 107 minutes of CPU for the whole signoff process). `bash .ci/run` on a clean clone of commit 8d0d1b5, whose devices, decks and limits equal those of the run under Results (comments on the sheets and scripts differ), took 19.1 minutes on 8 cores (spec group 922 s, faults 159 s), and each of the three configurations ended SIGNOFF PASS; its last signoff line was "SIGNOFF PASS trim_bank: 5 passed; not applicable: lock, lef, rebuilt, goals", the lock being not applicable there because the clone had no ../shared beside it. The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out), before the noise redesign; that run took 1,005 s and 173 s, and the same benches on the redesigned filter took 3% longer in all. Use it as the budget: a new bench or configuration states its CPU time here. The crossings' cascode bench, outside CI, takes about 2 CPU seconds a corner.
 
 | Bench | Runs | ngspice CPU (s) | What bounds its length |
 |---|---|---|---|
