@@ -142,3 +142,11 @@ With the cascode at 288 um x 1 um, so that its replica's threshold step could be
 ## Q at 0.65 without the cascode's excess phase
 
 With the shorter cascode the extra Q went too: Q read 0.65 at code 0, the gain at 5 MHz -0.51 dB at slow against the butterworth_shape limit of -0.51 dB, and Q moved 2.4 to 3.0% between codes 0 and 31 (trim bench, no mismatch). The short input pair has about a fifth of the old pair's output resistance, so the cascoded side now sets about three quarters of the node's conductance (tt: MK 109 uS and M1 202 uS of gds against 3.3 uS in the loads). Giving the pair 13 mV more Vds moved Q by under 0.1%. The Q capacitor was brought down from 33 to 25.5 um, which raises C2/C1, and C_f up from 30 to 34.6 um to keep code 12 at the centre: Q is 0.69 to 0.70, its spread 0.07 to 0.93%, and the gain at 5 MHz -0.33 to -0.36 dB (trim bench at tt, slow and fast, no mismatch).
+
+## Start-up slowed by the larger vbn gate
+
+With the 4 um x 4 um units on vbn (about 3,500 um2 of gate, against 2,270 before) and K = 2, the start-up bench read 7.9 us at slow against the 5 us design budget and the 10 us row (signoff sim of the startup bench on the schematic, start-up pull-up MS1 at 0.15 um x 20 um). MS1's current sets the speed while the reference is still off. At 10 um it read 5.3 us and at 5 um 3.4 us, so MS1 is now 5 um long and draws 0.8 to 1.4 uA once running, which MS2 holds low. The signoff run reads 1.4 to 3.8 us.
+
+## MD's gate strap too close to its source at 0.25 um
+
+Drawn at 0.25 um, the cascode replica MD failed M1.b (Metal1 spacing) by about 15 nm: the Metal1 strap that ties its drain to its gate started at the gate's centre, 0.165 um from the source stripe's Metal1 (DRC of integrator.toml). The strap now runs over the drain stripe and along the gate contact only, and DRC and LVS pass.
