@@ -7,7 +7,7 @@ vinp srcp vcm_src dc 0 ac 0.5
 vinn srcn vcm_src dc 0 ac -0.5
 rinp srcp inp 1k
 rinn srcn inn 1k
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad
 .include benches/headroom.spice
 
 .ac dec 100 10k 100meg

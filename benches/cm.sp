@@ -6,7 +6,7 @@
 * Inputs held at vcm through 1 kOhm a side
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad
 .include benches/headroom.spice
 
 * The start-up row bounds the reference at 10 us after vdd reaches 90% (9 us),

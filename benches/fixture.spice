@@ -13,7 +13,10 @@ et2 t2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
 et3 t3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 et4 t4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
 
+* Power-down held low: the filter runs
+vpd pd 0 0
+
 * Next stage on a supply of its own
 vsupl vddl 0 {vdd}
-xnbias nvbn nvbp vddl 0 bias
+xnbias nvbn nvbp npdb 0 vddl 0 bias
 xnext outp outn nextn nextp nextp nextn vcm nvbn nvbp ncmc ncmc t0 t1 t2 t3 t4 vddl 0 integrator

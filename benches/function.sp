@@ -9,7 +9,7 @@ vinn srcn vcm_src dc 0 sin(0 -25m 1meg)
 vinn40 srcn40 srcn dc 0 sin(0 -25m 40meg)
 rinp srcp40 inp 1k
 rinn srcn40 inn 1k
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad
 .include benches/headroom.spice
 
 * Both tones are harmonics of 1 MHz, so one fourier of the last period reads each.

@@ -11,7 +11,7 @@ et1 t1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
 et2 t2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
 et3 t3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
 et4 t4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp pdb 0 vdd 0 bias
 
 * Input a through 1 kOhm a side, input b crossed onto the output
 vinp srcp vcm_src dc 0 ac 0.5

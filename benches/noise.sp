@@ -6,7 +6,7 @@
 vinp srcp vcm_src dc 0 ac 1
 rinp srcp inp 1k
 rinn vcm_src inn 1k
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad
 .include benches/headroom.spice
 
 * Keep each device's integrated noise (summary count 1) for the split by

@@ -26,7 +26,7 @@ namespace eval noisegroups {
             {cf[pn]|c[0-4][pn](\[[0-9]+\])?} trim_bank
         }
         bias {
-            {mp[ab]|mnc|mn[12]|rb|mqb|mdb[12]|ms[1-4]} bias
+            {mp[ab]|mnc|mn[12]|rb|mqb|mdb[12]|ms[1-4]|mi[pn]|mpu|mnd|msc} bias
         }
     }
 
@@ -35,8 +35,11 @@ namespace eval noisegroups {
 
     # Parts of the filter and of the bench fixture
     # The fixed Q capacitors on V1 join the trim bank, whose CFp and CFn they complete.
+    # The top's power-down switches join the bias, whose pd and pdb drive them.
     variable filterParts {xbias {cell bias} xtrim1 {cell trim_bank} xcq1p {group trim_bank}
-        xcq1n {group trim_bank} xint1 integrator xint2 integrator}
+        xcq1n {group trim_bank} xint1 integrator xint2 integrator
+        xpd1p {group bias} xpd1n {group bias} xpd2p {group bias} xpd2n {group bias}
+        xpdc1 {group bias} xpdc2 {group bias}}
     variable benchParts {rinp {element source_resistors} rinn {element source_resistors}
         rref {element source_resistors} xnext {instance next_stage} xnbias {instance next_stage}}
     variable filterPath {xdut xcore}

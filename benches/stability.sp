@@ -10,7 +10,7 @@ rinp sinp inp 1k
 rinn sinn inn 1k
 
 * Filter with both common-mode loops brought out
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 cmc1_out cmc1_in cmc2_out cmc2_in biquad_open
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 cmc1_out cmc1_in cmc2_out cmc2_in biquad_open
 
 * Probes: series voltage and shunt current on the load side
 * A probe with both AC values at 0 is a plain join, so the other loop stays closed.

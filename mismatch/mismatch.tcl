@@ -88,7 +88,7 @@ proc mismatch::writeFilterTop {path root} {
         "vmm_drive mm_drive 0 dc {vcm} ac 1" \
         "rmm_inp mm_drive inp 1k" \
         "rmm_inn mm_drive inn 1k" \
-        "$filterInstance inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad"]
+        "$filterInstance inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad"]
     set channel [open $path w]
     puts $channel "* Filter with its input held at vcm"
     puts $channel [join $lines \n]

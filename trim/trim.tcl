@@ -460,7 +460,7 @@ proc trim::write_deck {path header netlist root} {
     puts $channel "rinp sinp inp 1k"
     puts $channel "rinn sinn inn 1k"
     puts $channel ""
-    puts $channel "xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 biquad"
+    puts $channel "xdut inp inn outp outn vcm t0 t1 t2 t3 t4 pd vdd 0 biquad"
     puts $channel ".end"
     close $channel
 }

@@ -24,8 +24,9 @@ MNC's density} 480 -265 0 0 0.2 0.2 {}
 T {MDB2 two vbn unit fingers at one unit's
 current, so MN2's drain sits about 50 mV
 under vbn and MNC keeps its Vdsat at ss, cold} 480 -145 0 0 0.2 0.2 {}
-T {MS1 start-up pull-up, 0.8 to 1.4 uA, so
-vbn's 3,500 um2 of gate starts within 5 us} 880 -400 0 0 0.2 0.2 {}
+T {MS1 start-up pull-up, 2.0 to 3.5 uA, so the
+reference reaches half its current within 2 us of
+release at slow. pd on its gate cuts it in power-down} 880 -400 0 0 0.2 0.2 {}
 T {MS2 pulls st low once vbn is up,
 so MS3 and MS4 turn off} 480 10 0 0 0.2 0.2 {}
 T {MS3 kicks vbp current
@@ -36,6 +37,8 @@ vcasb is up} 1210 -230 0 0 0.2 0.2 {}
 T {Constant-gm reference. The start-up branch acts only while vbn is low.} -660 160 0 0 0.2 0.2 {}
 C {opin.sym} 1400 -120 0 0 {name=p1 lab=vbn}
 C {opin.sym} 1400 -160 0 0 {name=p2 lab=vbp}
+C {opin.sym} 1400 -200 0 0 {name=p5 lab=pdb}
+C {ipin.sym} -700 -480 0 0 {name=p6 lab=pd}
 C {iopin.sym} -700 -440 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -700 120 0 1 {name=p4 lab=vss}
 N -700 -440 1400 -440 {lab=vdd}
@@ -108,12 +111,12 @@ N 440 -180 400 -180 {lab=ddb}
 N 400 -100 400 120 {lab=vss}
 N 400 -130 390 -130 {lab=vss}
 N 390 -130 390 120 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 1 {name=MS1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 1 {name=MS1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 760 -390 760 -440 {lab=vdd}
 N 760 -360 750 -360 {lab=vdd}
 N 750 -360 750 -440 {lab=vdd}
-N 800 -360 820 -360 {lab=vss}
-C {lab_pin.sym} 820 -360 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 800 -360 820 -360 {lab=pd}
+C {lab_pin.sym} 820 -360 0 1 {name=l10 sig_type=std_logic lab=pd}
 N 760 -330 760 -300 {lab=st}
 N 760 -300 760 -200 {lab=st}
 N 760 -200 760 -160 {lab=st}
@@ -142,3 +145,38 @@ N 1180 -240 1140 -240 {lab=vcasb}
 C {lab_pin.sym} 1140 -240 0 0 {name=l15 sig_type=std_logic lab=vcasb}
 N 1180 -300 1190 -300 {lab=vss}
 N 1190 -300 1190 120 {lab=vss}
+T {Power-down: pd high pulls vbn to vss and vbp to vdd,
+cuts MS1 at its gate and clamps st low, so that no
+branch carries a standing current} 1520 -560 0 0 0.2 0.2 {}
+T {MIP, MIN inverter for pdb,
+which the filter's top also uses} 1520 -470 0 0 0.2 0.2 {}
+T {MPU empties vbp's gate
+charge within 1 us} 1760 -470 0 0 0.2 0.2 {}
+T {MND empties vbn's gate
+charge within 1 us} 1520 -60 0 0 0.2 0.2 {}
+T {MSC holds st low} 1760 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -360 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -390 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -360 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 -360 0 0 {name=l22 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1580 -330 0 1 {name=l23 sig_type=std_logic lab=pdb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -230 0 1 {name=l24 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1580 -200 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 -200 0 0 {name=l26 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1580 -170 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -360 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -390 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -360 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 -360 0 0 {name=l30 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1820 -330 0 1 {name=l31 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -100 0 0 {name=MND l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -130 0 1 {name=l32 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 -100 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 -100 0 0 {name=l34 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1580 -70 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=MSC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 1 {name=l36 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1820 -100 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 -100 0 0 {name=l38 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1820 -70 0 1 {name=l39 sig_type=std_logic lab=vss}
