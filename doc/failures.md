@@ -150,3 +150,11 @@ With the 4 um x 4 um units on vbn (about 3,500 um2 of gate, against 2,270 before
 ## MD's gate strap too close to its source at 0.25 um
 
 Drawn at 0.25 um, the cascode replica MD failed M1.b (Metal1 spacing) by about 15 nm: the Metal1 strap that ties its drain to its gate started at the gate's centre, 0.165 um from the source stripe's Metal1 (DRC of integrator.toml). The strap now runs over the drain stripe and along the gate contact only, and DRC and LVS pass.
+
+## Zero-current operating point not solved at slow
+
+The start-up bench first held the reference's own nodes (vbn at 0, vbp at vdd, RB's top at 0) with an .ic and solved the rest of the filter as an operating point. At tt that worked. At slow the operating point failed dynamic gmin, true gmin and source stepping, and ngspice fell back on a transient op, which drops the .ic: the held filter started at time zero with vbn at 379 mV and the reference already running, and the bench's own check on the held nodes printed 1000 us (signoff sim of the startup bench at slow). Raising itl1 to 1000, gminsteps to 100 and srcsteps to 100 did not help, and the held filter alone failed the same way, so the cause is the zero-current state itself, in which nearly every node of the filter is held only by leakage. The nodes are now held by ideal switches (1 Ohm on, 1e15 Ohm off) through the operating point and released at 1 ns. Whichever solver ngspice ends on then reaches the held state, and the bench reads the held nodes before release and prints 1000 us if they are more than 10 mV off.
+
+## Start-up pull-up sized for every zero-current state
+
+With MS1 at 0.15 um x 5 um the reference took 3.8 us at slow to reach half its current from the zero-current operating point (held nodes released by the switches above). The plan asks for about 2 us at every corner. MS1's current sets how fast st turns MS3 on while vbp's gate capacitance is pulled down, and the delay falls steeply with it: at slow, from the zero-current operating point and from release after pd, 1.82 us at L 2 um, 1.26 us at 1.5 um, 0.37 to 0.47 us at 1 um and 0.12 us at 0.5 um (scratch runs of the startup bench on the schematic bias cell). MS1 is now 2 um long. Once running it carries 2.0 to 3.5 uA, which MS2 sinks with st at 25 to 33 mV, well under the threshold of MS3 and MS4 (operating point of the filter at tt, slow and fast). In power-down its gate is on pd, so it draws nothing.
