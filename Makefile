@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := transconductor cmfb bias trim_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := ac function trim cm offset hd3 power noise stability startup mismatch model
+BENCHES := ac function trim cm offset hd3 power noise stability startup pd wake mismatch model
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlists layout extracted demo benches ranking crossings records plots test check clean
