@@ -132,6 +132,7 @@ proc model::run_bench {} {
         puts [format "%s_ff = %.3f" $name [expr {1e15 * [dict get $parameters $name]}]]
     }
     puts [format "vos1_sigma_mv = %.4f" [expr {1e3 * [dict get $parameters vos1_sigma]}]]
+    puts [format "model_wake_us = %.4f" [expr {1e6 * [dict get $parameters wake_s]}]]
     puts "extracted_capacitors = $capacitors"
 }
 

@@ -6,10 +6,10 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
                 parameter real STEP = 0.5e-9,
                 parameter integer OFFSET_SEED = 0)
   (input real inp, inn, vcm, vdd, vss,
-   input logic t0, t1, t2, t3, t4,
+   input logic t0, t1, t2, t3, t4, pd,
    output real outp, outn, out_diff, out_cm);
 
-  localparam integer COUNT = 27;
+  localparam integer COUNT = 28;
   localparam real SUPPLY_LOW = 1.08;
   localparam real SUPPLY_HIGH = 1.32;
 
@@ -21,7 +21,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     "quintic1", "quintic2", "quintic3", "quinticq",
     "gnode1", "gnode2", "gcubic1", "gcubic2",
     "cfixed1", "cunit1", "cpar1", "cfixed2", "cunit2", "cpar2",
-    "vos1_sigma"};
+    "vos1_sigma", "wake_s"};
 
   real gm1, gm2, gm3, gmq;
   real imax1, imax2, imax3, imaxq;
@@ -29,7 +29,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
   real quintic1, quintic2, quintic3, quinticq;
   real gnode1, gnode2, gcubic1, gcubic2;
   real cfixed1, cunit1, cpar1, cfixed2, cunit2, cpar2;
-  real vos1_sigma, vos1;
+  real vos1_sigma, vos1, wake_s;
 
   // Shape of each transconductor's curve
   real knee1, knee2, knee3, kneeq;
@@ -43,6 +43,11 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
   bit code_unknown = 0;
   bit supply_warned = 0;
   string path;
+
+  // Power-down state
+  logic pd_seen = 1'b0;
+  bit power_known = 0;
+  real release_s = 0.0;
 
   // Test for a number that is neither infinite nor NaN
   function automatic bit finite(input real x);
@@ -111,6 +116,7 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     cfixed1 = values[20];  cunit1 = values[21];  cpar1 = values[22];
     cfixed2 = values[23];  cunit2 = values[24];  cpar2 = values[25];
     vos1_sigma = values[26];
+    wake_s = values[27];
 
     // Reject values that would divide by zero
     for (index = 0; index < 8; index++)
@@ -120,6 +126,8 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
       $fatal(1, "%s line %0d: node 1 capacitance is not positive at every code", file, lines[20]);
     if (cfixed2 + cpar2 <= 0.0 || cfixed2 + 31 * cunit2 + cpar2 <= 0.0)
       $fatal(1, "%s line %0d: node 2 capacitance is not positive at every code", file, lines[23]);
+    if (wake_s < 0.0)
+      $fatal(1, "%s line %0d: wake_s must not be negative", file, lines[27]);
   endtask
 
   // Derive the knee, inner polynomial and turning point of one curve
@@ -168,15 +176,27 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
             - (gnode2 * x2 + gcubic2 * x2 * x2 * x2)) / c2;
   endfunction
 
-  // Drive the ports from the state, or NaN while the code is unknown
+  // Test whether pd holds the filter down or it is still waking
+  function automatic bit held;
+    return pd !== 1'b0 || $realtime / 1s < release_s;
+  endfunction
+
+  // Drive the ports from the state, at vss while held, or NaN while pd or the code is unknown
+  // Apply pd here rather than only on the grid, because a code change drives
+  // the outputs at once and would otherwise show the live state during pd.
   task automatic drive_outputs;
     real nan;
     nan = $bitstoreal(64'h7FF8_0000_0000_0000);
-    if (code_unknown) begin
+    if ($isunknown(pd) || (code_unknown && !held())) begin
       outp = nan;
       outn = nan;
       out_diff = nan;
       out_cm = nan;
+    end else if (held()) begin
+      outp = vss;
+      outn = vss;
+      out_diff = 0.0;
+      out_cm = vss;
     end else begin
       outp = vcm + 0.5 * v2;
       outn = vcm - 0.5 * v2;
@@ -191,13 +211,24 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
     bits = {t4, t3, t2, t1, t0};
     if ($isunknown(bits)) begin
       if (!code_unknown || bits !== reported)
-        $error("trim code %b has an unknown bit, outputs are NaN", bits);
+        $error("trim code %b has an unknown bit, outputs are NaN while the filter runs", bits);
       code_unknown = 1;
       reported = bits;
     end else begin
       code_unknown = 0;
       c1 = cfixed1 + bits * cunit1 + cpar1;
       c2 = cfixed2 + bits * cunit2 + cpar2;
+    end
+  endtask
+
+  // Start the wake hold on a fall of pd from 1, x or z, and hold both nodes at zero while held
+  task automatic read_power;
+    if (pd === 1'b0 && pd_seen !== 1'b0) release_s = $realtime / 1s + wake_s;
+    if ($isunknown(pd) && pd !== pd_seen) $error("pd is %b, outputs are NaN", pd);
+    pd_seen = pd;
+    if (held()) begin
+      v1 = 0.0;
+      v2 = 0.0;
     end
   endtask
 
@@ -250,7 +281,8 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
       #(STEP * 1s);
       sample = inp - inn;
       read_code();
-      if (!code_unknown) advance(held_input, sample);
+      read_power();
+      if (!code_unknown && !held()) advance(held_input, sample);
       held_input = sample;
       if (!supply_warned && (vdd - vss < SUPPLY_LOW || vdd - vss > SUPPLY_HIGH)) begin
         $warning("supply %g V lies outside %g to %g V", vdd - vss, SUPPLY_LOW, SUPPLY_HIGH);
@@ -259,6 +291,23 @@ module biquad #(parameter PARAMS = "build/model/params_tt.txt",
       drive_outputs();
     end
   end
+
+  // Read pd once every assignment at time zero has settled
+  // The model runs from time zero as before when pd starts low, so a fall at
+  // time zero, such as a port leaving x, starts no hold.
+  initial begin
+    #1fs;
+    power_known = 1;
+    read_power();
+    drive_outputs();
+  end
+
+  // Catch a change of pd between steps
+  always @(pd)
+    if (power_known) begin
+      read_power();
+      drive_outputs();
+    end
 
   // Catch a code change between steps
   always @(t0, t1, t2, t3, t4)

@@ -24,6 +24,9 @@ namespace eval characterize {
     # the lower bits, which puts code 16 about 0.8 of a step off the line.
     variable lineSteps 1.5
 
+    # A wake bench prints this or more when the filter never woke within its run
+    variable neverUs 1000
+
     # Simulator, replaceable for tests
     variable ngspice {ngspice -b}
     variable osdiModels {psp103 psp103_nqs r3_cmc mosvar}
@@ -38,6 +41,7 @@ namespace eval characterize {
         cfixed1 cunit1 cpar1
         cfixed2 cunit2 cpar2
         vos1_sigma
+        wake_s
     }
 
     # Port pairs held or driven in the block deck
@@ -620,7 +624,7 @@ proc characterize::write_deck {path header netlist capacitorQ dir} {
 
     # Place the blocks
     lappend lines "" "* Integrator with its own bias, common-mode loop closed" \
-        "xbias vbn vbp vdd 0 bias" \
+        "xbias vbn vbp pdb 0 vdd 0 bias" \
         "xint ina_p ina_n inb_p inb_n outp outn vcm vbn vbp cmc cmc t0 t1 t2 t3 t4 vdd 0 integrator" \
         "" "* Trim bank alone" "xbank bank_p bank_n t0 t1 t2 t3 t4 vdd 0 trim_bank" \
         "" "* Q capacitor pair as in the filter" \
@@ -677,7 +681,8 @@ proc characterize::spice_errors {text} {
 }
 
 # Run a deck in batch with the work folder's start-up file
-proc characterize::run_spice {deck} {
+# Error lines that match tolerated, if given, do not fail the run.
+proc characterize::run_spice {deck {tolerated ""}} {
     variable ngspice
     set dir [file dirname $deck]
     set log [file rootname $deck].log
@@ -701,6 +706,9 @@ proc characterize::run_spice {deck} {
         }
     }
     set errors [spice_errors $text]
+    if {$tolerated ne ""} {
+        set errors [lsearch -all -inline -not -regexp $errors $tolerated]
+    }
     if {[llength $errors]} {
         error "characterize: ngspice failed on $deck: [lindex $errors 0] (see $log)"
     }
@@ -711,14 +719,22 @@ proc characterize::run_spice {deck} {
 
 # Offset of the filter
 
+# Options of the mismatch tool for the filter
+# The drawn integrator's schematic lets the ranking name schematic devices,
+# as `make ranking` does, rather than extracted fingers.
+proc characterize::offset_options {header netlist root dir top} {
+    return [dict create kit "" header $header \
+        netlists [list $netlist [file join $root spice biquad.spice]] tops [list $top] \
+        output {outp outn} input vmm_drive dir $dir check 0 samples 0 \
+        drawn [list integrator [file join $root build netlist integrator.spice]]]
+}
+
 proc characterize::output_offset {header netlist root dir} {
     # Load the mismatch tool at global level, where its names resolve
     uplevel #0 [list source [file join $root mismatch mismatch.tcl]]
     file mkdir $dir
-    set options [dict create kit "" header $header \
-        netlists [list $netlist [file join $root spice biquad.spice]] \
-        tops [list [::mismatch::writeFilterTop [file join $dir filter_top.spice] $root]] \
-        output {outp outn} input vmm_drive dir $dir check 0 samples 0]
+    set options [offset_options $header $netlist $root $dir \
+        [::mismatch::writeFilterTop [file join $dir filter_top.spice] $root]]
 
     # Restore SPICE_USERINIT_DIR afterwards, because the tool sets it for the
     # whole process
@@ -730,6 +746,77 @@ proc characterize::output_offset {header netlist root dir} {
         array set ::env $saved
     }
     return [dict get $result estimate_mv]
+}
+
+# Wake from power-down
+
+# Deck of the wake bench at the run's corner
+# The bench's own title line is replaced, and its includes, relative to the
+# project's root, are made absolute so that the deck runs from any folder.
+proc characterize::write_wake_deck {path header netlist root source} {
+    set lines [split [string trimright [read_text $source "the wake bench"]] \n]
+    if {[llength $lines] < 2} {
+        error "characterize: the wake bench $source holds no more than a title"
+    }
+    set body {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\M} $line -> card]} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != ([string equal -nocase $card lib] ? 3 : 2)} {
+                error "characterize: $source line $number: cannot read the card '[string trim $line]'"
+            }
+            set file [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $file] eq "relative"} {
+                set file [file join $root $file]
+            }
+            if {![file readable $file]} {
+                error "characterize: $source line $number includes $file, which cannot be read"
+            }
+            set line [join [lreplace $words 1 1 $file]]
+        }
+        lappend body $line
+    }
+    set channel [open $path w]
+    puts $channel [join [list "* Wake bench at the run's corner" ".include $header" ".include $netlist" {*}$body] \n]
+    close $channel
+    return $path
+}
+
+# Wake time in seconds from the one `wake_us = N` line of a wake run
+proc characterize::read_wake {text what} {
+    variable neverUs
+    set values [lmap {- value} [regexp -all -inline -line {^\s*wake_us\s*=\s*(.*?)\s*$} $text] {set value}]
+    if {![llength $values]} {
+        error "characterize: $what printed no wake_us"
+    }
+    if {[llength $values] > 1} {
+        error "characterize: $what printed wake_us [llength $values] times, not once"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value] || ![finite $value]} {
+        error "characterize: $what printed wake_us = '$value', not a finite number"
+    }
+    if {$value <= 0} {
+        error "characterize: $what printed wake_us = $value, not a positive time"
+    }
+    if {$value >= $neverUs} {
+        error "characterize: $what printed wake_us = $value, so the filter never woke within the run"
+    }
+    return [expr {1e-6 * $value}]
+}
+
+# Run the wake bench at the run's corner and read its wake time
+# A measure that finds no crossing is left to the bench, which presets and
+# checks its own. Any other error fails the run.
+proc characterize::wake_time {header netlist root source dir} {
+    file mkdir $dir
+    write_spiceinit $dir
+    set deck [write_wake_deck [file join $dir wake.sp] $header $netlist $root $source]
+    run_spice $deck {(?i)^error:\s*measure\s.*:\s*out of interval$}
+    set log [file rootname $deck].log
+    return [read_wake [read_text $log "the wake run's log"] $log]
 }
 
 # Characterisation at one corner
@@ -765,6 +852,11 @@ proc characterize::run {header netlist root workDir corner parametersPath} {
     puts [format "characterize: integrator C0 %.4g F, unit %.4g F, bank %.4g F + n %.4g F, inputs %.4g F (ina) %.4g F (inb), Cq %.4g F" \
         [dict get $details integrator_c0] [dict get $details integrator_unit] [dict get $details bank_fixed] \
         [dict get $details bank_unit] [dict get $details input_a] [dict get $details input_b] [dict get $details capacitor_q]]
+
+    # Time the wake from pd at this corner
+    puts "characterize: wake bench benches/wake.sp"
+    dict set parameters wake_s [wake_time $header $netlist $root [file join $root benches wake.sp] [file join $workDir wake]]
+    puts [format "characterize: wake from pd in %.4g us" [expr {1e6 * [dict get $parameters wake_s]}]]
 
     # Refer the filter's output offset to its input
     puts "characterize: noise-based offset of the filter"

@@ -17,7 +17,7 @@ module hd3_tb;
   real levels [0:7] = '{50.0, 100.0, 150.0, 200.0, 250.0, 300.0, 350.0, 400.0};
 
   biquad #(.STEP(STEP)) dut(.inp, .inn, .vcm, .vdd, .vss,
-    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]),
+    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]), .pd(1'b0),
     .outp, .outn, .out_diff, .out_cm);
 
   `include "tones.svh"

@@ -20,7 +20,7 @@ module response_tb;
   real amplitude = 10e-3, phase = 0.0, omega = 0.0;
 
   biquad #(.STEP(STEP)) dut(.inp, .inn, .vcm, .vdd, .vss,
-    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]),
+    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]), .pd(1'b0),
     .outp, .outn, .out_diff, .out_cm);
 
   `include "tones.svh"

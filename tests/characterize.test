@@ -7,6 +7,7 @@ configure -verbose {start pass error} {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases characterize]
 set run [file join $cases run]
+set wake [file join $cases wake]
 source [file join $root model characterize.tcl]
 
 set scratch [file join $root build test characterize]
@@ -315,7 +316,7 @@ test table-grid "a sweep on another grid fails" -body {
 set conditions [dict create corner tt process tt vdd 1.2 temp 27 netlist cells.spice]
 
 proc full_parameters {} {
-    return [dict merge $::known {vos1_sigma 2.5e-3}]
+    return [dict merge $::known {vos1_sigma 2.5e-3 wake_s 3.5e-6}]
 }
 
 test params-round-trip "a written parameter file reads back" -body {
@@ -328,7 +329,7 @@ test params-round-trip "a written parameter file reads back" -body {
         }
     }
     list [dict size $back] $wrong
-} -result {27 {}}
+} -result {28 {}}
 
 test params-header "the file names the corner, supply and netlist" -body {
     set path [characterize::write_parameters [file join $scratch params_header.txt] [full_parameters] $conditions]
@@ -357,11 +358,11 @@ test params-missing "a parameter file without cpar2 fails naming the file" -body
 
 test params-repeated "a repeated parameter fails" -body {
     characterize::read_parameters [params_variant repeated {linsert $lines end "gm1 1e-4"}]
-} -returnCodes error -match glob -result "*/repeated.txt line 34: gm1 is given twice"
+} -returnCodes error -match glob -result "*/repeated.txt line 35: gm1 is given twice"
 
 test params-unknown "an unknown parameter fails" -body {
     characterize::read_parameters [params_variant unknown {linsert $lines end "gm5 1e-4"}]
-} -returnCodes error -match glob -result "*/unknown.txt line 34: unknown parameter gm5"
+} -returnCodes error -match glob -result "*/unknown.txt line 35: unknown parameter gm5"
 
 test params-garbled "a value that is not a number fails" -body {
     characterize::read_parameters [params_variant garbled {lmap line $lines {string map {"gmq " "gmq 9.4e-5x"} $line}}]
@@ -380,6 +381,10 @@ test params-absent "a missing parameter file fails naming it" -body {
 test params-write-incomplete "the writer refuses a set without vos1_sigma" -body {
     characterize::write_parameters [file join $scratch incomplete.txt] $known $conditions
 } -returnCodes error -match glob -result "*incomplete.txt has no vos1_sigma"
+
+test params-write-no-wake "the writer refuses a set without wake_s" -body {
+    characterize::write_parameters [file join $scratch no_wake.txt] [dict remove [full_parameters] wake_s] $conditions
+} -returnCodes error -match glob -result "*no_wake.txt has no wake_s"
 
 # Offset
 
@@ -400,6 +405,108 @@ test offset-input-gain "G1 twice G2 halves the input offset" -body {
 test offset-garbled "an output sigma that is not a figure fails" -body {
     characterize::input_offset n/a {gm1 1e-4 gm2 1e-4 gm3 1e-4 gmq 1e-4 gnode1 0 gnode2 0}
 } -returnCodes error -match glob -result "*'n/a' mV is not a figure"
+
+# Wake bench
+
+# Run one stand-in wake bench against the stand-in root, header and cells
+proc wake_run {name} {
+    set source [file join $::wake benches $name.sp]
+    return [characterize::wake_time [file join $::wake header.spice] [file join $::wake cells.spice] \
+        $::wake $source [file join $::scratch wake $name]]
+}
+
+test wake-known "the stand-in wake of 0.5 us * ln(70) reads 2.1242 us, in seconds" -body {
+    set seconds [wake_run wake]
+    expr {abs($seconds / 2.1242e-6 - 1.0) < 1e-3}
+} -result 1
+
+test wake-deck "the wake deck puts the header and cells first and the bench's includes at the root" -body {
+    file mkdir [file join $scratch wake_deck]
+    set deck [characterize::write_wake_deck [file join $scratch wake_deck wake.sp] $wake/header.spice \
+        $wake/cells.spice $wake [file join $wake benches wake.sp]]
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [lindex $lines 0] \
+        [lrange $lines 1 4] \
+        [llength [lsearch -all $lines "Stand-in wake bench*"]]
+} -result [list "* Wake bench at the run's corner" \
+    [list ".include $wake/header.spice" ".include $wake/cells.spice" \
+        ".include $wake/spice/biquad.spice" ".include $wake/benches/fixture.spice"] 0]
+
+test wake-search "a search that finds no crossing is left to the bench" -body {
+    expr {abs([wake_run wake_search] / 2.1242e-6 - 1.0) < 1e-3}
+} -result 1
+
+test wake-garbled "a wake figure printed with its unit fails" -body {
+    wake_run wake_garbled
+} -returnCodes error -match glob -result "*/wake_garbled/wake.log printed wake_us = '2.12* us', not a finite number"
+
+test wake-no-line "a wake run without its wake_us line fails" -body {
+    wake_run wake_no_line
+} -returnCodes error -match glob -result "*/wake_no_line/wake.log printed no wake_us"
+
+test wake-never "a filter that never wakes fails the characterisation" -body {
+    wake_run wake_never
+} -returnCodes error -match glob -result "*/wake_never/wake.log printed wake_us = 1000, so the filter never woke within the run"
+
+test wake-missing-node "a measure of a node that does not exist fails" -body {
+    wake_run wake_missing_node
+} -returnCodes error -match glob -result "*ngspice failed on */wake_missing_node/wake.sp: Error: no such vector*"
+
+test wake-error "an ngspice error in the wake run fails" -body {
+    wake_run wake_error
+} -returnCodes error -match glob -result "*ngspice failed on */wake_error/wake.sp: Error: unknown subckt*"
+
+test wake-absent-include "an include that cannot be read fails naming its line" -body {
+    wake_run wake_absent_include
+} -returnCodes error -match glob -result "*wake_absent_include.sp line 3 includes */wake/benches/absent.spice, which cannot be read"
+
+test wake-absent-bench "a missing wake bench fails naming it" -body {
+    wake_run no_such_wake
+} -returnCodes error -match glob -result "*cannot read the wake bench */no_such_wake.sp"
+
+test wake-lib-card "a .lib card keeps its section and a bare .include fails" -body {
+    set dir [file join $scratch wake_cards]
+    file mkdir $dir
+    set source [file join $dir cards.sp]
+    set channel [open $source w]
+    puts $channel "Cards\n.lib cells.spice typical"
+    close $channel
+    set channel [open [characterize::write_wake_deck [file join $dir out.sp] /h.spice /n.spice $wake $source]]
+    set last [lindex [split [string trim [read $channel]] \n] end]
+    close $channel
+    set channel [open $source a]
+    puts $channel ".include"
+    close $channel
+    catch {characterize::write_wake_deck [file join $dir out.sp] /h.spice /n.spice $wake $source} message
+    list $last $message
+} -match glob -result "{.lib */wake/cells.spice typical} {*cards.sp line 3: cannot read the card '.include'}"
+
+test wake-read-forms "the printed forms of echo, print and meas read alike" -body {
+    lmap text {"wake_us = 4.25" "wake_us = 4.250000e+00" "wake_us             =  4.25e+00 "} {
+        format %.6g [characterize::read_wake "tran done\n$text\n" log]
+    }
+} -result {4.25e-06 4.25e-06 4.25e-06}
+
+test wake-read-twice "a wake printed twice fails" -body {
+    characterize::read_wake "wake_us = 4.2\nwake_us = 4.3\n" log
+} -returnCodes error -result "characterize: log printed wake_us 2 times, not once"
+
+test wake-read-zero "a wake of zero fails" -body {
+    characterize::read_wake "wake_us = 0\n" log
+} -returnCodes error -result "characterize: log printed wake_us = 0, not a positive time"
+
+test wake-read-nan "a NaN wake fails" -body {
+    characterize::read_wake "wake_us = nan\n" log
+} -returnCodes error -result "characterize: log printed wake_us = 'nan', not a finite number"
+
+# Offset options
+
+test offset-drawn "the mismatch tool gets the drawn integrator's schematic" -body {
+    set options [characterize::offset_options /h.spice /n.spice /root /work /work/top.spice]
+    list [dict get $options drawn] [dict get $options netlists] [dict get $options tops]
+} -result {{integrator /root/build/netlist/integrator.spice} {/n.spice /root/spice/biquad.spice} /work/top.spice}
 
 # Inputs
 

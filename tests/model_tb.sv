@@ -13,11 +13,13 @@ module model_tb;
   localparam real TOLERANCE = 1e-4;
   localparam real MATCH = 0.005;
   localparam real STEP_MATCH = 0.001;
+  localparam real LEVEL = 10e-3;
 
   real inp, inn, vcm = 0.7, vdd = 1.2, vss = 0.0;
   real coarse_p, coarse_n, coarse_diff, coarse_cm;
   real fine_p, fine_n, fine_diff, fine_cm;
   logic [4:0] code = 5'd12;
+  logic pd = 1'b0;
   real phase = 0.0, omega = 0.0;
   bit watching = 1, searching_fine = 0;
   string failed = "";
@@ -25,13 +27,14 @@ module model_tb;
   // Parameters of the closed form
   real gm1, gm2, gm3, gmq, gnode1, gnode2;
   real cfixed1, cunit1, cpar1, cfixed2, cunit2, cpar2;
+  real wake_s = -1.0;
 
   // One model at STEP and one at STEP/2 on the same input
   biquad #(.STEP(STEP)) coarse(.inp, .inn, .vcm, .vdd, .vss,
-    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]),
+    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]), .pd,
     .outp(coarse_p), .outn(coarse_n), .out_diff(coarse_diff), .out_cm(coarse_cm));
   biquad #(.STEP(HALF)) fine(.inp, .inn, .vcm, .vdd, .vss,
-    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]),
+    .t0(code[0]), .t1(code[1]), .t2(code[2]), .t3(code[3]), .t4(code[4]), .pd,
     .outp(fine_p), .outn(fine_n), .out_diff(fine_diff), .out_cm(fine_cm));
 
   function automatic bit finite(input real x);
@@ -97,6 +100,7 @@ module model_tb;
       else if (name == "cfixed2") cfixed2 = value;
       else if (name == "cunit2") cunit2 = value;
       else if (name == "cpar2") cpar2 = value;
+      else if (name == "wake_s") wake_s = value;
     end
     $fclose(channel);
   endtask
@@ -243,6 +247,151 @@ module model_tb;
     $display("check trim bit t2 back at 1: outputs finite again: pass");
   endtask
 
+  // Expect every output of both models at vss, as pd holds them
+  task automatic expect_held(input string when);
+    real values [0:7];
+    real expected [0:7];
+    values = '{coarse_p, coarse_n, coarse_diff, coarse_cm, fine_p, fine_n, fine_diff, fine_cm};
+    expected = '{vss, vss, 0.0, vss, vss, vss, 0.0, vss};
+    foreach (values[k])
+      if (values[k] != expected[k]) fail($sformatf("output %0d is %g %s, not held at %g", k, values[k], when, expected[k]));
+  endtask
+
+  // Expect every output of both models at NaN
+  task automatic expect_unknown(input string when);
+    real values [0:7];
+    values = '{coarse_p, coarse_n, coarse_diff, coarse_cm, fine_p, fine_n, fine_diff, fine_cm};
+    foreach (values[k])
+      if (values[k] == values[k]) fail($sformatf("output %0d is %g %s, not NaN", k, values[k], when));
+  endtask
+
+  // Hold a differential DC level at the input
+  task automatic hold_input;
+    inp = vcm + 0.5 * LEVEL;
+    inn = vcm - 0.5 * LEVEL;
+  endtask
+
+  // Wait a span in half steps, keeping between the grid points
+  task automatic wait_span(input real span);
+    repeat ($rtoi(span / HALF)) #(HALF * 1s);
+  endtask
+
+  // Drive pd and look at the outputs a quarter of a half step later, before either model's next step
+  task automatic set_pd(input logic level);
+    pd = level;
+    #(0.25 * HALF * 1s);
+  endtask
+
+  // Time from a fall of pd until each model's outputs leave vss, against wake_s
+  // Each model leaves vss at its first grid point after the hold, which the
+  // half-step reads see at most a step and a quarter late, inside the limit of
+  // two steps. The first output read after the hold must start from zero.
+  task automatic measure_hold(input string from);
+    real fall, now, coarse_hold, fine_hold, coarse_start, fine_start;
+    fall = $realtime / 1s - 0.25 * HALF;
+    #(0.75 * HALF * 1s);
+    coarse_hold = -1.0;
+    fine_hold = -1.0;
+    while (coarse_hold < 0.0 || fine_hold < 0.0) begin
+      now = $realtime / 1s;
+      if (now - fall > 3.0 * wake_s)
+        fail($sformatf("outputs still held %g s after pd fell from %s", now - fall, from));
+      if (coarse_hold < 0.0) begin
+        if (coarse_cm == vcm) begin
+          coarse_hold = now - fall;
+          coarse_start = coarse_diff;
+        end else if (!(coarse_p == vss && coarse_n == vss && coarse_diff == 0.0 && coarse_cm == vss))
+          fail($sformatf("coarse outputs %g %g %g %g at %g s after pd fell from %s, neither held nor running",
+                         coarse_p, coarse_n, coarse_diff, coarse_cm, now - fall, from));
+      end
+      if (fine_hold < 0.0) begin
+        if (fine_cm == vcm) begin
+          fine_hold = now - fall;
+          fine_start = fine_diff;
+        end else if (!(fine_p == vss && fine_n == vss && fine_diff == 0.0 && fine_cm == vss))
+          fail($sformatf("fine outputs %g %g %g %g at %g s after pd fell from %s, neither held nor running",
+                         fine_p, fine_n, fine_diff, fine_cm, now - fall, from));
+      end
+      #(HALF * 1s);
+    end
+    $display("check hold after pd falls from %s: %.4g s coarse and %.4g s fine against wake_s %.4g s, limit %g s: %s",
+             from, coarse_hold, fine_hold, wake_s, 2.0 * STEP,
+             $abs(coarse_hold - wake_s) <= 2.0 * STEP && $abs(fine_hold - wake_s) <= 2.0 * STEP ? "pass" : "FAIL");
+    if (!($abs(coarse_hold - wake_s) <= 2.0 * STEP && $abs(fine_hold - wake_s) <= 2.0 * STEP))
+      fail($sformatf("the hold after pd fell from %s is off wake_s", from));
+    $display("check start after pd falls from %s: out_diff %.3g V coarse and %.3g V fine, limit %g V: %s",
+             from, coarse_start, fine_start, 0.1 * LEVEL,
+             $abs(coarse_start) < 0.1 * LEVEL && $abs(fine_start) < 0.1 * LEVEL ? "pass" : "FAIL");
+    if (!($abs(coarse_start) < 0.1 * LEVEL && $abs(fine_start) < 0.1 * LEVEL))
+      fail($sformatf("the models did not start from zero after pd fell from %s", from));
+  endtask
+
+  // Power-down, a code change during it, the wake hold and an unknown pd
+  task automatic check_power;
+    real corner, expected_gain, expected_corner, unused;
+    if (!(wake_s > 0.0)) fail("the parameter file gives no positive wake_s for the power-down checks");
+
+    // Settle at code 12 on a DC input
+    hold_input();
+    wait_span(2e-6);
+    if (!(coarse_cm == vcm && fine_cm == vcm && coarse_diff > 0.5 * LEVEL && fine_diff > 0.5 * LEVEL))
+      fail($sformatf("outputs at %g and %g V differential before pd, not running", coarse_diff, fine_diff));
+    $display("check running at code 12 before pd: out_diff %.6g V: pass", fine_diff);
+
+    // Hold the outputs while pd is high, through a code change
+    set_pd(1'b1);
+    expect_held("just after pd rises");
+    wait_span(1e-6);
+    expect_held("1 us into pd");
+    code = 5'd31;
+    #(0.25 * HALF * 1s);
+    expect_held("just after the code changes during pd");
+    #(0.75 * HALF * 1s);
+    wait_span(1e-6);
+    expect_held("1 us after the code changed during pd");
+    $display("check outputs at vss through pd and a code change from 12 to 31: pass");
+
+    // Release and time the hold
+    set_pd(1'b0);
+    measure_hold("1");
+
+    // Make every output NaN while pd is x or z
+    wait_span(1e-6);
+    watching = 0;
+    set_pd(1'bx);
+    expect_unknown("just after pd goes to x");
+    #(0.75 * HALF * 1s);
+    wait_span(4.0 * STEP);
+    expect_unknown("four steps after pd went to x");
+    $display("check pd at x: every output is NaN: pass");
+    set_pd(1'bz);
+    expect_unknown("just after pd goes to z");
+    #(0.75 * HALF * 1s);
+    wait_span(4.0 * STEP);
+    expect_unknown("four steps after pd went to z");
+    $display("check pd at z: every output is NaN: pass");
+
+    // Time the hold after pd falls from z and from x
+    set_pd(1'b0);
+    watching = 1;
+    measure_hold("z");
+    wait_span(1e-6);
+    watching = 0;
+    set_pd(1'bx);
+    expect_unknown("just after pd goes to x again");
+    #(0.75 * HALF * 1s);
+    wait_span(1e-6);
+    set_pd(1'b0);
+    watching = 1;
+    measure_hold("x");
+
+    // Read the corner of the code loaded during pd
+    // The code moves only the capacitances, so the closed form's DC gain sets the -3 dB level.
+    closed_form(31, expected_gain, expected_corner, unused);
+    find_corner(0, expected_corner, expected_gain / $sqrt(2.0), corner);
+    compare("-3 dB corner after pd at code 31", "closed form", corner, expected_corner, MATCH);
+  endtask
+
   initial begin
     string path;
     real dc_gain, corner, quality, expected_gain, expected_corner, expected_quality;
@@ -258,6 +407,16 @@ module model_tb;
 
     if ($test$plusargs("unknown")) begin
       check_unknown_bit();
+      $display("MODEL TB PASS");
+      $finish;
+    end
+
+    if ($test$plusargs("power")) begin
+      check_power();
+      if (failed != "") begin
+        $display("MODEL TB FAIL: %s off its limit", failed);
+        $fatal(1, "model bench failed");
+      end
       $display("MODEL TB PASS");
       $finish;
     end
