@@ -4,7 +4,7 @@
 set -u
 cd "$(dirname "$0")/.."
 corners="ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs"
-benches="ac stability startup cm trim"
+benches="ac stability startup pd wake cm trim"
 out=build/crossings
 mkdir -p "$out"
 failed=""

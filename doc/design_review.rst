@@ -216,3 +216,45 @@ The plan's next step, the noise from the unused power budget, was read against i
      - serious
      - The cause was the bottom-plate wiring, not the units: tracks of different bits and sides ran side by side across each row, and an off bit's floating plates carried that coupling across the node (design failures, "Bank steps uneven from bottom-plate coupling"). Each row of the array now holds one bit, and the largest step is 1.22 to 1.26 mean steps (signoff run of trim_bank.toml on commit 174a145, extracted bank).
      - even_steps in the bank's own configuration at every corner, and its planted fault mixed_bank_rows
+
+Fourth round
+------------
+
+Power-down and the reference's start-up from every zero-current state were read against the landed filter, hunting faults at limits, errors and mode changes, by hand estimate and short runs of the bias cell with stand-in switches for pd. Cases 21 to 25 join this table with the runs that now cover them. Figures are from `signoff run signoff/biquad.toml` on commit 51d07c5 (integrators and V1's bank extracted, the bias cell and the power-down switches from their schematics) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The start-up's speed is set by its pull-up MS1, and a pd that only clamped st would have to carry MS1's current. From the zero-current state the reference took 3.8 us at slow with MS1 at 0.15 um x 5 um, and a stronger MS1 with st clamped would draw about 2 uA in pd.
+     - serious
+     - pd drives MS1's gate, so MS1 is off in power-down, and MSC clamps st low. MS1 is 0.15 um x 2 um, which takes the start to 1.84 us at slow from every state and carries 2.0 to 3.5 uA once running, which MS2 sinks with st at 25 to 33 mV (design failures, "Start-up pull-up sized for every zero-current state"). pd draws 0.045 uA at tt. With MS1's gate back on vss the filter draws 2.90 uA in pd at tt.
+     - bias_startup from five states at every corner, pd_current_typical, pd_current, and the planted fault ms1_gate_on_vss
+   * - 22
+     - The start-up figure read RB's first rise. A stronger branch raises RB before the reference runs, while vbp is still near vdd, so the bench would print a few tens of ns. An .ic naming a node that does not exist only draws a warning from ngspice.
+     - serious
+     - The figure is the last upward crossing of half the final current, counted only once vdd - vbp has reached half its final value. On release from pd at slow, vdd - vbp reaches half 0.14 us after pd falls and RB crosses half for good at 1.82 us. The reference's nodes are held by switches in place of an .ic, because the operating point with that .ic is not solved at slow (design failures, "Zero-current operating point not solved at slow"). The bench reads the held nodes just before release and prints 1000 us if they are more than 10 mV off, and it counts a start only when each held node reaches its running value.
+     - the startup bench's five cases, which print their release time, RB's crossing and vbp's crossing at every corner
+   * - 23
+     - Floating V1, V2 and common-mode outputs in power-down leave no defined output level and let the controlled loads and the common-mode amplifiers' diodes leak, about 5.5 uA at fast with stand-in switches.
+     - serious
+     - NMOS switches at the top hold V1 and V2 at vss, and PMOS switches pull cmc1 and cmc2 to vdd where cmc_out meets cmc_in, so the drawn integrator is unchanged. Each switch is 0.5 um x 0.13 um and adds about 1 fF to its node. V2 sits 0.02 to 0.06 mV and V1 0.07 to 0.10 mV above vss in pd, and the filter draws 0.006 to 1.10 uA, the most at fast, where the common-mode amplifiers' tails leak.
+     - pd_current at every corner, the output levels that the pd bench prints, and pd_lines (0.18 to 0.19 us)
+   * - 24
+     - A 2 us wake cannot come from the start-up alone, because the corner must also settle after the reference has reached half its current.
+     - moderate
+     - A wake row of the project's bounds the time until the output common mode is within 10 mV of its final value and the corner, read as the amplitude of a 10 MHz tone each period, within 1% of its value before the pd cycle. It reads 4.4 to 5.9 us, the most at slow, and 3.2 to 5.3 us at the crossings. The response after the cycle is within 0.08% of that before it.
+     - wake and pd_cycle_response at every corner, and the wake bench at the crossings (doc/crossings.md)
+   * - 25
+     - The model's outputs are real and cannot be x, and the landed model drove its outputs on any change of t0 to t4, so a code loaded in power-down would put the live state on the outputs.
+     - minor
+     - pd and an unknown pd are applied in the procedure that drives the outputs. While pd is high and for the wake time after any fall of pd from 1, x or z the outputs sit at vss, and an x or z on pd makes them NaN. The wake time is taken from the wake bench at the run's corner (5.0, 5.9 and 4.4 us at tt, slow and fast).
+     - the model test's power case (a code changed during pd, pd at x and z, the hold after each kind of fall), which fails on seven deliberately broken copies of the model, and the model bench's model_wake_us
+
+Checked without a fault in this round: with pd low, the switches and the new bias devices moved the corner at tt from 9.9686 to 9.9679 MHz, left the noise and HD3 as they were, and the shorter MS1 added 2 uW to the power, now 1.058 mW (the two signoff runs), and a filter instance without pd stops ngspice with "Too few parameters" (the startup bench before its new port). A trim code changed in power-down was run on the model only.

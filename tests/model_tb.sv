@@ -282,6 +282,28 @@ module model_tb;
     #(0.25 * HALF * 1s);
   endtask
 
+  // Note when one model's outputs leave vss, which they may do only to run
+  task automatic watch_release(input string which, input real p, n, diff, cm, since, input string from,
+                               inout real hold, inout real start);
+    if (hold >= 0.0) return;
+    if (cm == vcm) begin
+      hold = since;
+      start = diff;
+    end else if (!(p == vss && n == vss && diff == 0.0 && cm == vss))
+      fail($sformatf("%s outputs %g %g %g %g at %g s after pd fell from %s, neither held nor running",
+                     which, p, n, diff, cm, since, from));
+  endtask
+
+  // End the run with the verdict of every check so far
+  task automatic finish_bench;
+    if (failed != "") begin
+      $display("MODEL TB FAIL: %s off its limit", failed);
+      $fatal(1, "model bench failed");
+    end
+    $display("MODEL TB PASS");
+    $finish;
+  endtask
+
   // Time from a fall of pd until each model's outputs leave vss, against wake_s
   // Each model leaves vss at its first grid point after the hold, which the
   // half-step reads see at most a step and a quarter late, inside the limit of
@@ -296,22 +318,8 @@ module model_tb;
       now = $realtime / 1s;
       if (now - fall > 3.0 * wake_s)
         fail($sformatf("outputs still held %g s after pd fell from %s", now - fall, from));
-      if (coarse_hold < 0.0) begin
-        if (coarse_cm == vcm) begin
-          coarse_hold = now - fall;
-          coarse_start = coarse_diff;
-        end else if (!(coarse_p == vss && coarse_n == vss && coarse_diff == 0.0 && coarse_cm == vss))
-          fail($sformatf("coarse outputs %g %g %g %g at %g s after pd fell from %s, neither held nor running",
-                         coarse_p, coarse_n, coarse_diff, coarse_cm, now - fall, from));
-      end
-      if (fine_hold < 0.0) begin
-        if (fine_cm == vcm) begin
-          fine_hold = now - fall;
-          fine_start = fine_diff;
-        end else if (!(fine_p == vss && fine_n == vss && fine_diff == 0.0 && fine_cm == vss))
-          fail($sformatf("fine outputs %g %g %g %g at %g s after pd fell from %s, neither held nor running",
-                         fine_p, fine_n, fine_diff, fine_cm, now - fall, from));
-      end
+      watch_release("coarse", coarse_p, coarse_n, coarse_diff, coarse_cm, now - fall, from, coarse_hold, coarse_start);
+      watch_release("fine", fine_p, fine_n, fine_diff, fine_cm, now - fall, from, fine_hold, fine_start);
       #(HALF * 1s);
     end
     $display("check hold after pd falls from %s: %.4g s coarse and %.4g s fine against wake_s %.4g s, limit %g s: %s",
@@ -413,12 +421,7 @@ module model_tb;
 
     if ($test$plusargs("power")) begin
       check_power();
-      if (failed != "") begin
-        $display("MODEL TB FAIL: %s off its limit", failed);
-        $fatal(1, "model bench failed");
-      end
-      $display("MODEL TB PASS");
-      $finish;
+      finish_bench();
     end
 
     // Gain, corner and Q at the nominal code
@@ -448,13 +451,7 @@ module model_tb;
     $display("check code 31 corner %.6e Hz below code 0 corner %.6e Hz: %s",
              high_corner, low_corner, high_corner < low_corner ? "pass" : "FAIL");
     if (!(high_corner < low_corner)) record("code direction");
-
-    if (failed != "") begin
-      $display("MODEL TB FAIL: %s off its limit", failed);
-      $fatal(1, "model bench failed");
-    end
-    $display("MODEL TB PASS");
-    $finish;
+    finish_bench();
   end
 
 endmodule

@@ -42,8 +42,23 @@ Each figure is the least over the four transconductors, the two cmfbs or the ref
 
 All figures are in mV. The input cascode keeps at least its Vdsat plus 65 mV at every crossing. At the fast CI corner the cascode bench reads 74 mV of margin.
 
+## Start-up, power-down and wake
+
+The bias cell gained pd and a shorter start-up pull-up after the runs above, so their start-up column is the earlier cell's, from its one held state. The startup, pd and wake benches were run again at each crossing on commit 51d07c5, with `signoff sim benches/crossings.toml BENCH --corner ff_hot_low,ff_cold_high,ss_cold_high,ss_bcs,ff_wcs --samples 0`, the filter extracted as above. benches/crossings.sh now lists pd and wake beside the other benches; the script was not run whole after that change.
+
+| Corner | Start-up: ramped, stepped, held from uic, held from an op, released from pd (us) | Current in pd (uA) | vbn and vbp at their rails (us) | V2, V1 in pd (mV) | Wake (us) | Tone after the pd cycle (%) |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 0.93, 2.24, 2.28, 2.28, 2.30 | 1.07 | 0.25 | 0.07, 0.13 | 4.9 | 0.08 |
+| ff_cold_high | 0, 0.04, 0.04, 0.04, 0.05 | 0.025 | 0.13 | 0.02, 0.05 | 3.2 | 0.01 |
+| ss_cold_high | 0, 0.14, 0.16, 0.15, 0.13 | 0.006 | 0.13 | 0.03, 0.06 | 4.4 | 0.02 |
+| ss_bcs | 1.47, 2.09, 2.15, 2.14, 2.14 | 0.006 | 0.20 | 0.03, 0.07 | 4.9 | 0.01 |
+| ff_wcs | 0, 0.97, 1.00, 1.00, 1.02 | 1.10 | 0.18 | 0.07, 0.12 | 5.3 | 0.07 |
+
+Every row that applies is met. The slowest start, 2.30 us, is at 1.08 V and 85 C, where MS1 has the least drive, and at 1.32 V and -20 C the reference is up within 50 ns. The current in pd is leakage, highest at 85 C. The wake is 3.2 to 5.3 us.
+
 ## Margins that are thin
 
 - The input pair runs near or under its own Vdsat at ff: at ff_hot_low its Vds is 132 mV against a Vdsat of about 157 mV on the schematic. The cascode's replica gives the pair more Vds when cold, where HD3 is judged (-53.3 dBc at slow), and less when hot, where the cascode needs the room. The short pair's low output resistance then sets most of the node's conductance, which holds Q near 0.69 (design failures, "Q at 0.65 without the cascode's excess phase").
 - The reference cascode MNC keeps 24 mV over its Vdsat at ss_bcs, and MN2 about 24 mV over its own at ff, 85 C and 1.08 V (operating points of the schematic filter). The tails' extra overdrive raised vbn, and the reference's K = 2 and MN2's lowered drain share what is left between the two.
+- The wake takes up to 5.9 us at slow (CI corner) and 5.3 us at ff_wcs against the 10 us row, above the plan's 4 us estimate, because the tone must come within 1% while the reference settles.
 - The output common mode sits 15 to 17 mV off vcm at the crossings without mismatch, inside the 30 mV design budget. The tails run at a lower Vds than MN1 and carry 1 to 6% less than their ratio, which is what moves it between corners.
