@@ -170,15 +170,15 @@ The model reads within 0.06% of the transistors at every corner. An earlier sizi
 
 ## Long records on the model
 
-`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on commit 8f56457, whose cells, decks and model equal those of the run named under Performance. Model figures, code 12, 1 MHz:
+`make records` characterises the model at tt, slow and fast and writes its long records, the Model records, with model/records.tcl; the records now in the project were made by `make records` on commit 51d07c5, the commit of the run named under Performance. Model figures, code 12, 1 MHz:
 
 | Input (mVpp differential) | 100 | 200 | 300 | 400 |
 |---|---|---|---|---|
 | HD3 at tt (dBc) | -69.4 | -56.8 | -48.8 | -42.6 |
 | HD3 at slow (dBc) | -67.6 | -54.9 | -46.7 | -40.4 |
-| HD3 at fast (dBc) | -71.2 | -58.7 | -50.9 | -45.0 |
+| HD3 at fast (dBc) | -71.2 | -58.7 | -50.9 | -44.9 |
 
-At 200 mVpp and slow the model reads -54.9 dBc against the extracted filter's -53.3 dBc (the linearity row), 1.6 dB cleaner, within the 2 dB in which the Model records call the two alike. The same records give the model's corner at every code: at tt it runs from 12.83 MHz at code 0 to 7.37 MHz at code 31, where the trim bench on the nominal die read 12.90 and 7.37 MHz on the transistors (`signoff sim signoff/biquad.toml trim --samples 0` on the same design, 0.53% and 0.00% apart).
+At 200 mVpp and slow the model reads -54.9 dBc against the extracted filter's -53.3 dBc (the linearity row), 1.6 dB cleaner, within the 2 dB in which the Model records call the two alike. The same records give the model's corner at every code: at tt it runs from 12.83 MHz at code 0 to 7.37 MHz at code 31, where the trim bench on the nominal die read 12.90 and 7.37 MHz on the transistors (`signoff sim signoff/biquad.toml trim --samples 0` on the design before power-down, 0.53% and 0.00% apart).
 
 ## Plots
 
