@@ -408,9 +408,29 @@ test offset-garbled "an output sigma that is not a figure fails" -body {
 
 # Wake bench
 
+# Stand-in wake bench with one line changed, written beside the scratch runs
+# The variant keeps the stand-in root, so its includes resolve as the bench's do.
+proc wake_variant {name from to} {
+    set channel [open [file join $::wake benches wake.sp]]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "the stand-in wake bench has no '$from' to change"
+    }
+    set dir [file join $::scratch wake_benches]
+    file mkdir $dir
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
 # Run one stand-in wake bench against the stand-in root, header and cells
-proc wake_run {name} {
-    set source [file join $::wake benches $name.sp]
+proc wake_run {name {source ""}} {
+    if {$source eq ""} {
+        set source [file join $::wake benches $name.sp]
+    }
     return [characterize::wake_time [file join $::wake header.spice] [file join $::wake cells.spice] \
         $::wake $source [file join $::scratch wake $name]]
 }
@@ -435,31 +455,32 @@ test wake-deck "the wake deck puts the header and cells first and the bench's in
         ".include $wake/spice/biquad.spice" ".include $wake/benches/fixture.spice"] 0]
 
 test wake-search "a search that finds no crossing is left to the bench" -body {
-    expr {abs([wake_run wake_search] / 2.1242e-6 - 1.0) < 1e-3}
+    set source [wake_variant wake_search .endc "let overshoot = -1\nmeas tran overshoot when v(outp)=0.9 rise=1\n.endc"]
+    expr {abs([wake_run wake_search $source] / 2.1242e-6 - 1.0) < 1e-3}
 } -result 1
 
 test wake-garbled "a wake figure printed with its unit fails" -body {
-    wake_run wake_garbled
+    wake_run wake_garbled [wake_variant wake_garbled {echo "wake_us = $&wake"} {echo "wake_us = $&wake us"}]
 } -returnCodes error -match glob -result "*/wake_garbled/wake.log printed wake_us = '2.12* us', not a finite number"
 
 test wake-no-line "a wake run without its wake_us line fails" -body {
-    wake_run wake_no_line
+    wake_run wake_no_line [wake_variant wake_no_line {echo "wake_us = $&wake"} {echo "wake_time_us = $&wake"}]
 } -returnCodes error -match glob -result "*/wake_no_line/wake.log printed no wake_us"
 
 test wake-never "a filter that never wakes fails the characterisation" -body {
-    wake_run wake_never
+    wake_run wake_never [wake_variant wake_never {vpdx pdx 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)} {vpdx pdx 0 {vdd}}]
 } -returnCodes error -match glob -result "*/wake_never/wake.log printed wake_us = 1000, so the filter never woke within the run"
 
 test wake-missing-node "a measure of a node that does not exist fails" -body {
-    wake_run wake_missing_node
+    wake_run wake_missing_node [wake_variant wake_missing_node .endc "let level = -1\nmeas tran level find v(xdut.nonode) at=7u\n.endc"]
 } -returnCodes error -match glob -result "*ngspice failed on */wake_missing_node/wake.sp: Error: no such vector*"
 
 test wake-error "an ngspice error in the wake run fails" -body {
-    wake_run wake_error
+    wake_run wake_error [wake_variant wake_error { pdx vdd 0 biquad} { pdx vdd 0 nofilter}]
 } -returnCodes error -match glob -result "*ngspice failed on */wake_error/wake.sp: Error: unknown subckt*"
 
 test wake-absent-include "an include that cannot be read fails naming its line" -body {
-    wake_run wake_absent_include
+    wake_run wake_absent_include [wake_variant wake_absent_include {.include benches/fixture.spice} {.include benches/absent.spice}]
 } -returnCodes error -match glob -result "*wake_absent_include.sp line 3 includes */wake/benches/absent.spice, which cannot be read"
 
 test wake-absent-bench "a missing wake bench fails naming it" -body {
