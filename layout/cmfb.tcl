@@ -171,7 +171,7 @@ proc layout::cmfb::draw {} {
         # Tie the n-well beside the dummy up to the upper tap strip
         # The upper strip alone is more than 20 um from the diodes' lower ends (LU.a).
         set x [expr {$side * ($x_diode + $diode_half + $gap + 2.0 * [half 1 $diode_l] + 1.0)}]
-        tap_column n $x $y_bottom [expr {$top - 1.0}]
+        tap n $y_bottom [expr {$top - 1.0}] $x column
     }
     set x_bar [expr {$x_diode - $diode_half + 0.15}]
     track $y_bar [expr {$x_da - 0.2}] [expr {-$x_bar}]

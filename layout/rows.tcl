@@ -3,7 +3,7 @@
 # Shared by the transconductor and cmfb layouts, which draw their devices in
 # rows centred on x = 0 between a vss rail and a vdd rail.
 namespace eval layout::rows {
-    namespace export rect via2 track place mos stripe half coverage blanket tap tap_column pin rail start_cell
+    namespace export rect via2 track place mos stripe half coverage blanket tap pin rail start_cell
 }
 
 # Paint one rectangle
@@ -79,28 +79,24 @@ proc layout::rows::blanket {x y l w {below ""} {above ""}} {
     rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
-# Draw a tap strip under Metal1
-proc layout::rows::tap {kind x1 x2 y} {
+# Draw a tap strip under Metal1, along x at y, or along y at x for a column
+proc layout::rows::tap {kind from to at {direction row}} {
     if {$kind eq "p"} {
         set contact psc; set implant psd
     } else {
         set contact nsc; set implant nsd
     }
-    rect $implant [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect $contact $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
-}
-
-# Draw a vertical tap column, as tap draws a row
-proc layout::rows::tap_column {kind x y1 y2} {
-    if {$kind eq "p"} {
-        set contact psc; set implant psd
-    } else {
-        set contact nsc; set implant nsd
+    foreach {layer along across} [list $implant 0.07 0.22 $contact 0.0 0.15 metal1 0.05 0.2] {
+        set a1 [expr {$from - $along}]
+        set a2 [expr {$to + $along}]
+        set c1 [expr {$at - $across}]
+        set c2 [expr {$at + $across}]
+        if {$direction eq "column"} {
+            rect $layer $c1 $a1 $c2 $a2
+        } else {
+            rect $layer $a1 $c1 $a2 $c2
+        }
     }
-    rect $implant [expr {$x - 0.22}] [expr {$y1 - 0.07}] [expr {$x + 0.22}] [expr {$y2 + 0.07}]
-    rect $contact [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    rect metal1 [expr {$x - 0.2}] [expr {$y1 - 0.05}] [expr {$x + 0.2}] [expr {$y2 + 0.05}]
 }
 
 # Label a Metal3 pin square at one edge of a cell of half width edge
