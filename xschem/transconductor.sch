@@ -6,7 +6,7 @@ S {}
 E {}
 T {Source-degenerated transconductor} -1300 -780 0 0 0.5 0.5 {}
 T {The input transconductors G1 and G3 (transconductor_in) are this sheet netlisted by the Makefile
-with the R_s segments 0.93 um wide. Their 3% more G offsets the node's residual conductance, so the
+with the R_s segments 1.0 um wide, against 0.97 um here. Their 3% more G offsets the node's residual conductance, so the
 passband gain stays near 0 dB} -1300 -730 0 0 0.2 0.2 {}
 T {MF1, MF2 fixed loads, 15 vbp unit fingers each.
 The 9 um x 4 um unit runs at gm/Id about 8.7,
