@@ -19,7 +19,7 @@ xcq1n v1n vss cap_cmim w=25.5u l=25.5u
 * Power-down: V1 and V2 held at vss, and each cmfb's diodes and controlled
 * loads turned off at the point where cmc_out meets cmc_in, so that no node
 * floats and the drawn integrator stays as drawn. Minimum switches: each adds
-* about 1 fF to a node of about 2 pF, and leaks nA when off.
+* about 1 fF by estimate to a node of about 2 pF.
 xpd1p v1p pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xpd1n v1n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xpd2p outp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -148,13 +148,16 @@ N 1190 -300 1190 120 {lab=vss}
 T {Power-down: pd high pulls vbn to vss and vbp to vdd,
 cuts MS1 at its gate and clamps st low, so that no
 branch carries a standing current} 1520 -560 0 0 0.2 0.2 {}
-T {MIP, MIN inverter for pdb,
-which the filter's top also uses} 1520 -470 0 0 0.2 0.2 {}
-T {MPU empties vbp's gate
-charge within 1 us} 1760 -470 0 0 0.2 0.2 {}
-T {MND empties vbn's gate
-charge within 1 us} 1520 -60 0 0 0.2 0.2 {}
-T {MSC holds st low} 1760 -60 0 0 0.2 0.2 {}
+T {MIP, MIN inverter for pdb, at minimum
+length: it drives only three small gates} 1520 -470 0 0 0.2 0.2 {}
+T {MPU empties vbp's gate charge in
+about 0.2 us. L 0.5 um, not minimum,
+keeps its leakage low when off} 1760 -470 0 0 0.2 0.2 {}
+T {MND empties vbn's gate charge in
+about 0.2 us, L 0.5 um as MPU} 1520 -60 0 0 0.2 0.2 {}
+T {MSC holds st low. MS1 is off in
+power-down, so it carries no current
+and the smallest device serves} 1760 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -360 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -390 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -360 0 1 {name=l21 sig_type=std_logic lab=vdd}
