@@ -77,7 +77,7 @@ After the build, `make` shows the filter working in a few minutes: the AC respon
 
 ## CI time
 
-CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,241 s and the planted faults 200 s on 8 cores (24.0 minutes of wall time, 127 minutes of CPU for the whole signoff process), while crossing runs outside it took three more cores for its first 16 minutes. `bash .ci/run` on a clean clone of commit 03ec155, whose devices, decks and limits equal those of the run under Results (the documents, the records and a test's tasks differ), took 24.9 minutes on 8 cores (spec group 1,192 s, faults 222 s, 130 minutes of CPU), with no other work on the machine, and each of the three configurations ended SIGNOFF PASS; its last signoff line was "SIGNOFF PASS trim_bank: 5 passed; not applicable: lock, lef, rebuilt, goals", the lock being not applicable there because the clone had no ../shared beside it. That leaves about 5 minutes of the 30-minute limit. The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out), before the noise redesign; that run took 1,005 s and 173 s, and the same benches on the redesigned filter took 3% longer in all. The benches that power-down brought, and the startup and model benches that it changed, were timed instead as the user time of `signoff sim` of one bench at each corner, signoff's Python included. Use it as the budget: a new bench or configuration states its CPU time here. The crossings' cascode bench, outside CI, takes about 2 CPU seconds a corner.
+CI runs `make check`, whose time is almost all the filter configuration's signoff run. In the run named under Results the spec group took 1,241 s and the planted faults 200 s on 8 cores (24.0 minutes of wall time, 127 minutes of CPU for the whole signoff process), while crossing runs outside it took three more cores for its first 16 minutes. `bash .ci/run` on a clean clone of commit b6f9833, whose devices, decks and limits equal those of the run under Results (the documents, the records, comments on the sheets, a test's tasks and the tap procedure of the layout scripts differ; the drawn integrator is the same shape for shape), took 25.2 minutes on 8 cores (spec group 1,207 s, faults 237 s, 132 minutes of CPU), with no other work on the machine, and each of the three configurations ended SIGNOFF PASS; its last signoff line was "SIGNOFF PASS trim_bank: 5 passed; not applicable: lock, lef, rebuilt, goals", the lock being not applicable there because the clone had no ../shared beside it. That leaves about 5 minutes of the 30-minute limit. The tests take about 1 minute, the integrator's configuration 13 s and the bank's 12 s (23 s of CPU, its fault's rebuild of the bank included). The table gives each bench's ngspice CPU time in the earlier run on commit b783e39, read by wrapping ngspice in GNU time (signoff's own Python and the benches' Tcl are left out), before the noise redesign; that run took 1,005 s and 173 s, and the same benches on the redesigned filter took 3% longer in all. The benches that power-down brought, and the startup and model benches that it changed, were timed instead as the user time of `signoff sim` of one bench at each corner, signoff's Python included. Use it as the budget: a new bench or configuration states its CPU time here. The crossings' cascode bench, outside CI, takes about 2 CPU seconds a corner.
 
 | Bench | Runs | ngspice CPU (s) | What bounds its length |
 |---|---|---|---|
